@@ -1,0 +1,39 @@
+# Giltune: 2.4 GHz differential LC VCO hard IP on SKY130.
+#   make        the main job: set-up, the coil model, then every bench at tt with the table of results
+#   make test   set-up, the Python tests, then the whole sign-off run (every bench at every corner)
+# Needs the machine's tools: ngspice, the sky130A kit under PDK_ROOT and the sign-off command `signoff`.
+
+PYTHON ?= python3
+CONFIG := signoff/giltune.toml
+TT_BENCHES := coil band startup gm swing power pushing peakv
+
+.PHONY: all deps coil sizing tt test signoff clean
+
+all: deps coil tt
+
+# Set-up: the Python packages that the project imports (requirements.txt).
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+
+# The coil model is generated: coil/fit.py writes ip/coil.spice.
+coil: deps
+	$(PYTHON) coil/fit.py
+
+# Sizing tables (design aids): gm/ID of nfet_01v8 and the varactor's C-V at tt, ss_hot and ff_cold.
+sizing: deps
+	$(PYTHON) sizing/run.py sizing/nfet_gmid.spice tt ss_hot ff_cold
+	$(PYTHON) sizing/tables.py
+	$(PYTHON) sizing/run.py sizing/varactor_cv.spice tt ss_hot ff_cold
+	$(PYTHON) sizing/varactor_cv.py
+
+# Every bench at the typical corner, one after the other; the tool prints each figure and row.
+tt: deps
+	signoff sim $(CONFIG) $(TT_BENCHES) --corner tt --samples 0
+	@cat build/signoff/giltune.sim.*/spec/table.md 2>/dev/null | tail -n 40 || true
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build sizing/out

@@ -1,0 +1,367 @@
+#!/usr/bin/env python3
+"""Figures of the Giltune circuit benches, from the waveforms that a deck wrote into its run folder.
+
+    python3 benches/measure.py BENCH          (the sign-off tool's `post`, in $SIGNOFF_DIR)
+
+Each deck writes ngspice raw files (binary) named for its runs; this script reads them and prints the
+bench's figures as `name = value`. A run that is missing, a waveform that does not oscillate or any
+figure that cannot be computed stops the script with an error, so that the run fails: nothing is
+printed for it, and no old value stands.
+"""
+import glob
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+RUN = os.environ.get("SIGNOFF_DIR", ".")
+VDD = float(os.environ.get("SIGNOFF_VDD", "nan"))
+
+
+class Missing(Exception):
+    pass
+
+
+def fail(msg):
+    print(f"measure.py: error: {msg}", file=sys.stderr)
+    print(f"error: {msg}")
+    sys.exit(1)
+
+
+# ---------------------------------------------------------------- raw files
+def read_raw(name):
+    """Reads an ngspice binary raw file: returns {vector name (lower case): numpy array}."""
+    path = os.path.join(RUN, name)
+    if not os.path.exists(path):
+        raise Missing(f"{name} was not written (the simulation failed)")
+    with open(path, "rb") as f:
+        data = f.read()
+    head_end = data.find(b"Binary:\n")
+    if head_end < 0:
+        raise Missing(f"{name} is not a binary raw file")
+    head = data[:head_end].decode("latin-1").splitlines()
+    nvars = npts = None
+    names, flags, in_vars = [], "", False
+    for line in head:
+        if line.startswith("No. Variables:"):
+            nvars = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            npts = int(line.split(":")[1])
+        elif line.startswith("Flags:"):
+            flags = line.split(":")[1].strip().lower()
+        elif line.startswith("Variables:"):
+            in_vars = True
+        elif in_vars and line.strip():
+            names.append(line.split()[1].lower())
+    body = data[head_end + len(b"Binary:\n"):]
+    cplx = "complex" in flags
+    width = nvars * (2 if cplx else 1)
+    arr = np.frombuffer(body, dtype="<f8")
+    npts = min(npts, arr.size // width)
+    if npts < 2:
+        raise Missing(f"{name} holds no points")
+    arr = arr[: npts * width].reshape(npts, width)
+    out = {}
+    for k, n in enumerate(names):
+        out[n] = arr[:, 2 * k] + 1j * arr[:, 2 * k + 1] if cplx else arr[:, k]
+    if cplx:
+        out[names[0]] = out[names[0]].real
+    return out
+
+
+def vec(raw, name):
+    key = name.lower()
+    if key in raw:
+        return raw[key]
+    if f"v({key})" in raw:
+        return raw[f"v({key})"]
+    raise Missing(f"vector {name} missing")
+
+
+# ---------------------------------------------------------------- waveform figures
+def rising_crossings(t, v, level=0.0):
+    s = v - level
+    i = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+
+
+def frequency(t, vd, periods=20):
+    """Frequency from rising zero crossings of the differential tank voltage over the last periods."""
+    tc = rising_crossings(t, vd)
+    if len(tc) < periods + 1:
+        raise Missing(f"only {len(tc)} zero crossings: no steady oscillation")
+    tc = tc[-(periods + 1):]
+    return periods / (tc[-1] - tc[0]), tc[0], tc[-1]
+
+
+def window_pp(t, v, t0, t1):
+    sel = (t >= t0) & (t <= t1)
+    if sel.sum() < 10:
+        raise Missing("too few points in the measuring window")
+    return v[sel].max() - v[sel].min()
+
+
+def mean_peak(t, vd, t0, t1):
+    """Mean of the positive peaks of vd (one a period) between t0 and t1."""
+    sel = np.nonzero((t >= t0) & (t <= t1))[0]
+    x = vd[sel]
+    i = np.nonzero((x[1:-1] > x[:-2]) & (x[1:-1] >= x[2:]) & (x[1:-1] > 0))[0] + 1
+    if len(i) < 5:
+        raise Missing("no settled oscillation to take the mean peak from")
+    return x[i].mean()
+
+
+def resonance(f, z):
+    """Frequency of the largest |Z| of a sampled sweep, refined by a parabola through three points."""
+    m = np.abs(z)
+    k = int(np.argmax(m))
+    if k == 0 or k == len(m) - 1:
+        raise Missing("the resonance lies outside the swept band")
+    y0, y1, y2 = m[k - 1], m[k], m[k + 1]
+    d = 0.5 * (y0 - y2) / (y0 - 2 * y1 + y2)
+    return f[k] + d * (f[k + 1] - f[k])
+
+
+def tran(name):
+    raw = read_raw(name)
+    t = vec(raw, "time")
+    return raw, t, vec(raw, "tankp") - vec(raw, "tankn")
+
+
+# ---------------------------------------------------------------- benches
+def bench_band():
+    figs = {}
+    f = {}
+    for code in (0, 7):
+        for vt in ("0.2", "1.6"):
+            _, t, vd = tran(f"band_c{code}_v{vt}.raw")
+            f[(code, vt)] = frequency(t, vd)[0]
+            figs[f"f_c{code}_v{vt.replace('.', 'p')}_ghz"] = f[(code, vt)] / 1e9
+    figs["fmin_ghz"] = min(f[(7, "0.2")], f[(7, "1.6")]) / 1e9
+    figs["fmax_ghz"] = max(f[(0, "0.2")], f[(0, "1.6")]) / 1e9
+    mono, kmax = 1, 0.0
+    for code in (0, 7):
+        curve = []
+        for k in range(15):
+            raw = read_raw(f"band_ac_c{code}_v{0.2 + 0.1 * k:.1f}.raw")
+            curve.append(resonance(vec(raw, "frequency"), vec(raw, "tankp") - vec(raw, "tankn")))
+        df = np.diff(curve)
+        if not (np.all(df < 0) or np.all(df > 0)):
+            mono = 0
+        kmax = max(kmax, float(np.max(np.abs(df))) / 0.1 / 1e6)
+        figs[f"ac_c{code}_top_ghz"] = max(curve) / 1e9
+        figs[f"ac_c{code}_bottom_ghz"] = min(curve) / 1e9
+        # Issue 4 case 3: the oscillating frequency against the small-signal resonance at each tuning
+        # end; a large shift at one end means the varactor leaves its saturated region in oscillation.
+        for vt, fac in (("0.2", curve[0]), ("1.6", curve[-1])):
+            figs[f"ls_ss_c{code}_v{vt.replace('.', 'p')}_pct"] = 100 * (f[(code, vt)] / fac - 1)
+    figs["tuning_monotonic"] = mono
+    figs["kvco_max_mhz_per_v"] = kmax
+    return figs
+
+
+def bench_startup():
+    figs = {}
+    worst = 0.0
+    ten50 = 5e-9 + 50e-12
+    for vt in ("0p2", "1p6"):
+        raw, t, vd = tran(f"startup_c7_v{vt}.raw")
+        pre = np.nonzero(t < 4.9e-9)[0]
+        if len(pre) == 0:
+            raise Missing("no point before EN rises")
+        viref = vec(raw, "iref")[pre[-1]]
+        vtail = vec(raw, "xdut.tailg")[pre[-1]]
+        figs[f"viref_off_v{vt}_v"] = viref
+        figs[f"vtailg_off_v{vt}_v"] = vtail
+        # R13: with EN low the 20 uA reference must sit at a diode voltage, not parked at volts or ground.
+        if not 0.3 < viref < 1.3:
+            fail(f"V(IREF) = {viref:.3f} V with EN low is not a diode voltage (R13)")
+        tend = t[-1]
+        peak = mean_peak(t, np.abs(vd), tend - 20e-9, tend)
+        early = np.nonzero((t > ten50) & (np.abs(vd) >= 0.9 * peak))[0]
+        if len(early) == 0:
+            raise Missing("the tank never reaches 90% of its final amplitude")
+        t90 = t[early[0]] - ten50
+        # The last 20 ns must be settled: the amplitude there within 5% of the 20 ns before it.
+        prev = mean_peak(t, np.abs(vd), tend - 40e-9, tend - 20e-9)
+        if t[early[0]] > tend - 20e-9 or abs(prev / peak - 1) > 0.05:
+            raise Missing(f"oscillation not settled by the end of the run (VTUNE {vt})")
+        figs[f"t90_v{vt}_ns"] = t90 * 1e9
+        figs[f"peak_v{vt}_v"] = peak
+        worst = max(worst, t90)
+    figs["t90_ns"] = worst * 1e9
+    return figs
+
+
+def bench_gm():
+    figs = {}
+    least, where = math.inf, None
+    for code in range(8):
+        for vt in ("0.2", "1.6"):
+            on = read_raw(f"gm_on_c{code}_v{vt}.raw")
+            off = read_raw(f"gm_off_c{code}_v{vt}.raw")
+            f = vec(on, "frequency")
+            y_on = 1 / (vec(on, "tankp") - vec(on, "tankn"))
+            y_off = 1 / (vec(off, "tankp") - vec(off, "tankn"))
+            b = y_on.imag
+            k = np.nonzero((b[:-1] < 0) & (b[1:] >= 0))[0]
+            if len(k) != 1:
+                raise Missing(f"code {code} VTUNE {vt}: {len(k)} resonances of the biased tank in the sweep")
+            k = k[0]
+            a = -b[k] / (b[k + 1] - b[k])
+            f0 = f[k] + a * (f[k + 1] - f[k])
+            g_off = (1 - a) * y_off.real[k] + a * y_off.real[k + 1]
+            g_on = (1 - a) * y_on.real[k] + a * y_on.real[k + 1]
+            if g_off <= 0:
+                raise Missing(f"code {code} VTUNE {vt}: tank loss {g_off} S is not positive")
+            ratio = (g_off - g_on) / g_off
+            figs[f"ratio_c{code}_v{vt.replace('.', 'p')}"] = ratio
+            if ratio < least:
+                least, where = ratio, (code, vt, f0, g_off, g_off - g_on)
+    figs["ratio"] = least
+    figs["worst_code"] = where[0]
+    figs["worst_vtune_v"] = float(where[1])
+    figs["worst_f_ghz"] = where[2] / 1e9
+    figs["worst_loss_ms"] = where[3] * 1e3
+    figs["worst_gneg_ms"] = where[4] * 1e3
+    return figs
+
+
+def bench_swing():
+    figs = {}
+    least = math.inf
+    for run in ("c0_v0p2", "c7_v1p6"):
+        raw, t, vd = tran(f"swing_{run}.raw")
+        f, t0, t1 = frequency(t, vd)
+        vout = vec(raw, "outp") - vec(raw, "outn")
+        vpp = window_pp(t, vout, t0, t1)
+        figs[f"vpp_{run}_mv"] = vpp * 1e3
+        figs[f"f_{run}_ghz"] = f / 1e9
+        least = min(least, vpp)
+    figs["vpp_mv"] = least * 1e3
+    return figs
+
+
+def bench_power():
+    raw, t, vd = tran("power_c4.raw")
+    f, t0, t1 = frequency(t, vd)
+    i = vec(raw, "i(vsup)")
+    v = vec(raw, "vdd")
+    sel = (t >= t0) & (t <= t1)
+    p = -np.trapezoid(v[sel] * i[sel], t[sel]) / (t[sel][-1] - t[sel][0])
+    return {"p_mw": p * 1e3, "f_ghz": f / 1e9, "i_ma": p / v[sel].mean() * 1e3}
+
+
+def bench_pushing():
+    f = {}
+    for tag in ("1v75", "1v85"):
+        _, t, vd = tran(f"pushing_{tag}.raw")
+        f[tag] = frequency(t, vd)[0]
+    return {"f_1v75_ghz": f["1v75"] / 1e9, "f_1v85_ghz": f["1v85"] / 1e9,
+            "mhz_per_v": abs(f["1v85"] - f["1v75"]) / 0.1 / 1e6}
+
+
+# ---------------------------------------------------------------- peak terminal voltages
+MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8\w*$", re.I)
+
+
+def flatten(path):
+    """MOS devices of the deck as (instance path, d, g, s, b) with full node names."""
+    lines, subckts, top = [], {}, []
+
+    def read(p):
+        with open(p) as fh:
+            for raw in fh:
+                raw = raw.rstrip("\n")
+                if raw.startswith("+") and lines:
+                    lines[-1] += " " + raw[1:]
+                elif raw.lower().startswith(".include") and "/pdk" not in raw.lower():
+                    inc = raw.split(None, 1)[1].strip().strip("'\"")
+                    read(inc if os.path.isabs(inc) else os.path.join(os.path.dirname(p), inc))
+                else:
+                    lines.append(raw)
+    read(path)
+    cur = None
+    for line in lines:
+        w = line.split()
+        if not w or w[0].startswith("*"):
+            continue
+        key = w[0].lower()
+        if key == ".subckt":
+            ports = [p.lower() for p in w[2:] if "=" not in p]
+            cur = subckts.setdefault(w[1].lower(), (ports, []))
+            del cur[1][:]
+        elif key == ".ends":
+            cur = None
+        elif key.startswith("x"):
+            (cur[1] if cur else top).append(w)
+    devices = []
+
+    def walk(insts, prefix, nodemap):
+        for w in insts:
+            args = [a for a in w[1:] if "=" not in a]
+            model = args[-1].lower()
+            nodes = [a.lower() for a in args[:-1]]
+            name = prefix + w[0].lower()
+            full = [nodemap.get(n, n if n == "0" else (prefix + n)) for n in nodes]
+            if MOS.match(model):
+                devices.append((name, model, *full[:4]))
+            elif model in subckts:
+                ports, body = subckts[model]
+                walk(body, name + ".", dict(zip(ports, full)))
+
+    walk(top, "", {})
+    return devices
+
+
+def bench_peakv():
+    devices = [d for d in flatten(os.path.join(RUN, "run.sp")) if d[0].startswith("xdut.")]
+    if not devices:
+        raise Missing("no MOS of the IP found in the deck")
+    best = (0.0, None)
+    vgb = (0.0, None)
+    vj = (0.0, None)
+    for cond in ("c0_v0p2", "c0_v1p6", "c7_v0p2", "c7_v1p6", "c7_vvdd"):
+        raw, t, vd = tran(f"peakv_{cond}.raw")
+        _, t0, t1 = frequency(t, vd)
+        sel = (t >= t0) & (t <= t1)
+
+        def v(n):
+            return np.zeros(sel.sum()) if n == "0" else vec(raw, n)[sel]
+        for name, model, d, g, s, b in devices:
+            vdn, vg, vs, vb = v(d), v(g), v(s), v(b)
+            for pair, x in (("gs", vg - vs), ("gd", vg - vdn), ("ds", vdn - vs)):
+                m = float(np.max(np.abs(x)))
+                if m > best[0]:
+                    best = (m, f"{name} |V{pair}| at {cond}")
+            m = float(np.max(np.abs(vg - vb)))
+            if m > vgb[0]:
+                vgb = (m, f"{name} |Vgb| at {cond}")
+            # Junction reverse bias: drain or source against bulk, the polarity of the device's diodes.
+            sign = 1 if "nfet" in model else -1
+            m = float(np.max(sign * np.concatenate([vdn - vb, vs - vb])))
+            if m > vj[0]:
+                vj = (m, f"{name} junction at {cond}")
+    print(f"peakv: largest terminal voltage {best[0]:.3f} V: {best[1]}")
+    print(f"peakv: largest gate-to-bulk {vgb[0]:.3f} V: {vgb[1]}")
+    print(f"peakv: largest junction reverse bias {vj[0]:.3f} V: {vj[1]}")
+    return {"vmax_v": best[0], "vgb_max_v": vgb[0], "vj_max_v": vj[0]}
+
+
+def main(argv):
+    if len(argv) != 1 or f"bench_{argv[0]}" not in globals():
+        fail(f"usage: measure.py BENCH, one of {[k[6:] for k in globals() if k.startswith('bench_')]}")
+    try:
+        figs = globals()[f"bench_{argv[0]}"]()
+    except Missing as e:
+        fail(str(e))
+    for k, v in figs.items():
+        if not np.isfinite(v):
+            fail(f"{k} is not a number")
+        print(f"{k} = {v:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,22 @@
+* Giltune pair and tail: the cross-coupled NMOS negative-gm pair on the tank and its tail current source.
+* TANKP, TANKN: tank nodes (DC at VDD through the coil's centre tap); TAILG: tail gate from ip/bias.spice.
+.subckt pair TANKP TANKN TAILG VSS
+* Cross-coupled pair. Budget (R6): (gm - gds)/2 >= 11.5 mS at ss_hot with the tail 10% low, i.e. about
+* 25 mS a device at 2.0 mA each. sizing/nfet_gmid_ss_hot.csv, L = 0.15: gm/ID 13.0 /V at 8.4 uA/um and
+* 11.5 /V at 13.7 uA/um (Vgs 0.76 and 0.80 V); W = 224 um puts 2.0 mA at 8.9 uA/um, gm/ID about 12.8,
+* gm 25.6 mS; gm/gds 26 there, gds about 1 mS. Minimum L for the least capacitance a side (Cgg about
+* 0.13 pF at fT 40 GHz, tt). Two separate instances (matched: no m=), 28 fingers of 8 um each,
+* junction areas by the kit's finger convention. One instance a device: the kit gives each instance a
+* fixed body network (rbodymod = 1), so splitting a device into more instances would lower its junction
+* loss in simulation only.
+XM1 TANKP TANKN CS VSS sky130_fd_pr__nfet_01v8 W=224 L=0.15 nf=28 ad=32.48 as=34.8 pd=232.12 ps=248.7
+XM2 TANKN TANKP CS VSS sky130_fd_pr__nfet_01v8 W=224 L=0.15 nf=28 ad=32.48 as=34.8 pd=232.12 ps=248.7
+* Tail: 40 fingers of the bias block's TAILG diode (nfet_01v8 W = 5, L = 0.5), so tail = 40 x diode =
+* 0.45 mA x (6 + trim): 4.5 mA at trim 4. sizing/nfet_gmid_tt.csv, L = 0.5: gm/ID 6.15 /V at 22 uA/um
+* (Vgs 0.92 V), W = 4.5 mA / 22 uA/um = 205 um -> 200 um; Vdsat about 0.33 V against about 0.85 V at
+* the common source at ss_hot. Low gm/ID keeps the tail's noise current small; L = 0.5 for gm/gds of 48.
+XMT CS TAILG VSS VSS sky130_fd_pr__nfet_01v8 W=200 L=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+* Common-source capacitor (R8): >= 2 pF to VSS shorts the tail's noise at 2 f0 and holds the common
+* source still. cap_mim_m3_1 at 2 fF/um2: 34 um x 34 um gives 2.33 pF (2.08 pF at cap low).
+XCCS CS VSS sky130_fd_pr__cap_mim_m3_1 W=34 L=34
+.ends pair
