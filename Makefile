@@ -29,7 +29,6 @@ sizing: deps
 # Every bench at the typical corner, one after the other; the tool prints each figure and row.
 tt: deps
 	signoff sim $(CONFIG) $(TT_BENCHES) --corner tt --samples 0
-	@cat build/signoff/giltune.sim.*/spec/table.md 2>/dev/null | tail -n 40 || true
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,7 @@
 Giltune bias bench: tail current against trim, enable time, the reference with EN low, VBV, VMID, own current
 * The bias block (ip/bias.spice) with the control gates (ip/ctrl.spice) drives a replica of the pair's tail
-* (nfet_01v8 W = 200 um, L = 0.5 um, nf = 40, as in ip/pair.spice) whose drain is held at 0.8 V (about the
-* common source's level at ss_hot), so that the tail's own gate load (about 1 pF) is on TAILG. IREF
+* (nfet_01v8 W = 200 um, L = 1 um, nf = 40, as in ip/pair.spice) whose drain is held at 0.8 V (about the
+* common source's level at ss_hot), so that the tail's own gate load (about 1.2 pF) is on TAILG. IREF
 * sinks 20 uA from an ideal source at VDD on a source of its own (its power is not the IP's); the bias
 * block has a supply source of its own (VSUP), the gates another (VDDC), so that ibias_ma is the block's
 * own current. Every figure is checked before it is printed; a failed check prints 'error:', which
@@ -13,14 +13,17 @@ Giltune bias bench: tail current against trim, enable time, the reference with E
 *                      first time the tail current reaches 90 % of its trim-4 DC value (budget 80 ns)
 *   vbv_v, vmid_v      VBV and VMID at trim 4, EN high
 *   vbv_dvdd, vmid_dvdd   their slopes against VDD, V/V, from VDD +- 0.1 V (budget 0.1 V/V, R8)
-*   ibias_ma           the block's own current from VSUP at trim 4, EN high (budget 0.3 mA at tt)
+*   ibias_ma           the block's own current from VSUP at trim 4, EN high (budget 1.0 mA at tt: the
+*                      plan's 0.3 mA, raised for the tail's noise)
+*   tail_noise_na, tail_noise_dbc   the tail's noise current at 1 MHz (nA/rtHz) and against its DC
+*                      current (dB/Hz), trim 4, EN high (issue 4 case 2)
 .include ../ip/bias.spice
 .include ../ip/ctrl.spice
 .param trim=4 en0=1 vsup={vdd}
 VSUP VDD 0 DC {vsup}
 VDDC VDDC 0 DC {vsup}
 VREFS VDDR 0 DC {vsup}
-IREF VDDR IREF DC 20u
+IREF VDDR IREF DC 20u AC 0
 * trim bits, one source a bit; EN held at en0 x VDD until 5 ns, then to VDD in 100 ps
 VT2 TRIM2 0 DC {vsup*floor(trim/4)}
 VT1 TRIM1 0 DC {vsup*(floor(trim/2)-2*floor(trim/4))}
@@ -30,8 +33,11 @@ XCTRL VDDC 0 EN 0 0 0 TRIM2 TRIM1 TRIM0 EN_ON EN_OFF SW2 SW1 SW0 SWB2 SWB1 SWB0 
 + TRIM_ON0 ctrl
 XBIAS VDD 0 IREF EN_ON EN_OFF TRIM_ON2 TRIM_ON1 TRIM_ON0 TAILG BUFB VBV VMID bias
 * replica tail: the pair's tail device, drain at 0.8 V
-XTAIL DT TAILG 0 0 sky130_fd_pr__nfet_01v8 W=200 L=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+XTAIL DT TAILG 0 0 sky130_fd_pr__nfet_01v8 W=200 L=1 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 VDT DT 0 DC 0.8
+HNT NT 0 VDT 1
+* The Sparse solver for the whole deck: KLU breaks .noise.
+.options sparse
 .control
 set num_threads=1
 * Results that outlive their plot are kept in variables (set), not in vectors.
@@ -139,6 +145,24 @@ if (abs(i0) > 0.01) | (abs(iend / $i4 - 1) > 0.01) | (t90 < 5.05e-9)
   echo "error: enable transient not valid (start $&i0 mA, end $&iend mA against $i4 mA)"
 else
   echo "ten_ns = $&ten"
+end
+destroy all
+* ---- tail noise at 1 MHz (issue 4 case 2): the replica tail's drain current noise at trim 4, EN high,
+*      against its DC current (dBc/Hz of the current), with the reference's microsecond RC in place.
+*      HNT turns I(VDT) into V(NT) at 1 V/A.
+alterparam en0=1
+alterparam trim=4
+reset
+op
+noise v(nt) IREF lin 1 1meg 1meg
+let inoise = onoise_spectrum
+let inoise_na = inoise * 1e9
+let rel = 20 * log10(inoise / ($i4 * 1e-3))
+if (inoise <= 0) | (inoise > 1e-6)
+  echo "error: tail noise at 1 MHz not computed"
+else
+  echo "tail_noise_na = $&inoise_na"
+  echo "tail_noise_dbc = $&rel"
 end
 .endc
 .end

@@ -321,6 +321,7 @@ def bench_peakv():
     if not devices:
         raise Missing("no MOS of the IP found in the deck")
     best = (0.0, None)
+    inrange = 0.0
     vgb = (0.0, None)
     vj = (0.0, None)
     for cond in ("c0_v0p2", "c0_v1p6", "c7_v0p2", "c7_v1p6", "c7_vvdd"):
@@ -336,6 +337,8 @@ def bench_peakv():
                 m = float(np.max(np.abs(x)))
                 if m > best[0]:
                     best = (m, f"{name} |V{pair}| at {cond}")
+                if cond != "c7_vvdd":
+                    inrange = max(inrange, m)
             m = float(np.max(np.abs(vg - vb)))
             if m > vgb[0]:
                 vgb = (m, f"{name} |Vgb| at {cond}")
@@ -347,7 +350,8 @@ def bench_peakv():
     print(f"peakv: largest terminal voltage {best[0]:.3f} V: {best[1]}")
     print(f"peakv: largest gate-to-bulk {vgb[0]:.3f} V: {vgb[1]}")
     print(f"peakv: largest junction reverse bias {vj[0]:.3f} V: {vj[1]}")
-    return {"vmax_v": best[0], "vgb_max_v": vgb[0], "vj_max_v": vj[0]}
+    # vmax_v covers the five conditions; vmax_tuning_v leaves out VTUNE = VDD, the input out of range.
+    return {"vmax_v": best[0], "vmax_tuning_v": inrange, "vgb_max_v": vgb[0], "vj_max_v": vj[0]}
 
 
 def main(argv):

@@ -27,14 +27,22 @@ XCB B TANKN sky130_fd_pr__cap_mim_m3_1 W=13.7 L=13.7
 * VMID and swing about +-0.7 V in antiphase at ff_cold, so the lower node stays above 0.2 V: Vgs <=
 * -0.2 V and no junction forward bias. Odd nf: drain and source strips alike, A and B matched (ad = as
 * = 17 x 4 x 0.29, pd = ps = 2 x 17 x 4.29).
-XS A SW B VSS sky130_fd_pr__nfet_01v8 W=132 L=0.15 nf=33 ad=19.72 as=19.72 pd=145.86 ps=145.86
+XS A G B VSS sky130_fd_pr__nfet_01v8 W=132 L=0.15 nf=33 ad=19.72 as=19.72 pd=145.86 ps=145.86
+* Gate resistor: res_high_po W = 0.35, L = 20 um, about 21 kOhm into the switch's 0.25 pF of gate: a
+* 30 MHz corner, so at 2 f0 the gate follows (about three quarters of) the channel's common mode that
+* the MIMs couple in from the tank, and keeps that ripple off the SW lines. SW here is the bank's
+* divided level SWDk, 2.9% below VDD (see the bank below), so that the on switch's |Vgs|, |Vgd| stay
+* under 1.98 V at VDD 1.98 V with the channel dipping 52 mV below VSS at 2 f0 (R12: 2.02 V with the gate
+* at VDD and no resistor, 1.99 V with the resistor alone; peakv at every corner). Static: no speed lost.
+XRG SW G VSS sky130_fd_pr__res_high_po W=0.35 L=20
 * Bias resistors (R2): res_high_po W = 0.35, L = 100 um: 325 Ohm/sq x (L + 0.247)/0.326 + 0.72 kOhm
 * = 101 kOhm (86 kOhm at res low), >= 50 kOhm; M is the differential virtual ground, so each node sees
 * one resistor, 10 uS. With the switch's junctions an off unit's Q is about 60 at 2.0 GHz (q_off,
 * ss_hot): 14 uS a side, an eighth of an on unit's loss. Body on VSS.
 XRA A M VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XRB B M VSS sky130_fd_pr__res_high_po W=0.35 L=100
-* Second level (SWB): M goes to VSS through XPD when the unit is on (SW high) and to VMID through XCT
+* Second level (SWB): M goes to VSS through XPD when the unit is on (SW high, the static divided level,
+* so that XPD's gate too stays under 1.98 V while M dips a few mV) and to VMID through XCT
 * when it is off (SWB high), so A and B reach VSS or VMID through the resistors with no DC current in
 * either state (VMID loads nothing), and no pull-down junction sits on the RF nodes. Both are minimum
 * nfet_01v8 (W = 0.42, L = 0.15): they carry only the charge of the unit's nodes on a band change
@@ -47,13 +55,23 @@ XCT M SWB VMID VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.121
 
 .subckt bank TANKP TANKN VMID SW2 SW1 SW0 SWB2 SWB1 SWB0 VSS
 * Bit 0: one unit; bit 1: two; bit 2: four.
-XU0 TANKP TANKN VMID SW0 SWB0 VSS bank_unit
-XU1A TANKP TANKN VMID SW1 SWB1 VSS bank_unit
-XU1B TANKP TANKN VMID SW1 SWB1 VSS bank_unit
-XU2A TANKP TANKN VMID SW2 SWB2 VSS bank_unit
-XU2B TANKP TANKN VMID SW2 SWB2 VSS bank_unit
-XU2C TANKP TANKN VMID SW2 SWB2 VSS bank_unit
-XU2D TANKP TANKN VMID SW2 SWB2 VSS bank_unit
+XU0 TANKP TANKN VMID SWD0 SWB0 VSS bank_unit
+XU1A TANKP TANKN VMID SWD1 SWB1 VSS bank_unit
+XU1B TANKP TANKN VMID SWD1 SWB1 VSS bank_unit
+XU2A TANKP TANKN VMID SWD2 SWB2 VSS bank_unit
+XU2B TANKP TANKN VMID SWD2 SWB2 VSS bank_unit
+XU2C TANKP TANKN VMID SWD2 SWB2 VSS bank_unit
+XU2D TANKP TANKN VMID SWD2 SWB2 VSS bank_unit
+* Switch-gate level (R12): each bit's SW through 59 kOhm (res_high_po W = 0.35, L = 58) over 2.0 MOhm
+* (L = 2005) to VSS, one divider a bit, shared by its units (their gates draw no DC): SWDk = 0.971 SWk,
+* 57 mV below VDD at 1.98 V, 47 mV at 1.62 V; the least on-state Q stays 46.8 at ss_hot (bank bench,
+* before and after). About 1 uA a bit at 1.98 V, drawn only while the bit is on.
+XRT0 SW0 SWD0 VSS sky130_fd_pr__res_high_po W=0.35 L=58
+XRD0 SWD0 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=2005
+XRT1 SW1 SWD1 VSS sky130_fd_pr__res_high_po W=0.35 L=58
+XRD1 SWD1 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=2005
+XRT2 SW2 SWD2 VSS sky130_fd_pr__res_high_po W=0.35 L=58
+XRD2 SWD2 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=2005
 * Fixed differential MIM, the lead's tuning point: a side carries twice its value. 14 x 14 um = 0.400 pF
 * across, 0.80 pF a side, for code 0 at VTUNE 0.2 V = 3.08 pF a side at tt (frequency plan: 0.83 pF
 * outside the bank and varactors, 1.23 pF of bank at code 0, 1.03 pF of varactor). Retune W = L from

@@ -11,11 +11,13 @@
 * loss in simulation only.
 XM1 TANKP TANKN CS VSS sky130_fd_pr__nfet_01v8 W=224 L=0.15 nf=28 ad=32.48 as=34.8 pd=232.12 ps=248.7
 XM2 TANKN TANKP CS VSS sky130_fd_pr__nfet_01v8 W=224 L=0.15 nf=28 ad=32.48 as=34.8 pd=232.12 ps=248.7
-* Tail: 40 fingers of the bias block's TAILG diode (nfet_01v8 W = 5, L = 0.5), so tail = 40 x diode =
-* 0.45 mA x (6 + trim): 4.5 mA at trim 4. sizing/nfet_gmid_tt.csv, L = 0.5: gm/ID 6.15 /V at 22 uA/um
-* (Vgs 0.92 V), W = 4.5 mA / 22 uA/um = 205 um -> 200 um; Vdsat about 0.33 V against about 0.85 V at
-* the common source at ss_hot. Low gm/ID keeps the tail's noise current small; L = 0.5 for gm/gds of 48.
-XMT CS TAILG VSS VSS sky130_fd_pr__nfet_01v8 W=200 L=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+* Tail: 40 fingers of 5 um at L = 1, ten times the bias block's TAILG diode (nfet_01v8 W = 20, L = 1,
+* nf = 4: the same fingers), so tail = 10 x diode = 0.45 mA x (6 + trim): 4.5 mA at trim 4.
+* sizing/nfet_gmid_tt.csv, L = 1.0: gm/ID 4.2 /V at 22.5 uA/um (Vgs 1.03 V), W = 200 um; Vdsat about
+* 0.41 V at ss_hot against about 0.9 V at the common source. L = 1 (0.5 in the first cut) for the
+* flicker noise of the diode and the tail at 1 MHz: twice the gate area at a lower gm/ID, 5 dB less
+* (ip/bias.spice). Low gm/ID also keeps the tail's thermal noise small; gm/gds about 43.
+XMT CS TAILG VSS VSS sky130_fd_pr__nfet_01v8 W=200 L=1 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 * Common-source capacitor (R8): >= 2 pF to VSS shorts the tail's noise at 2 f0 and holds the common
 * source still. cap_mim_m3_1 at 2 fF/um2: 34 um x 34 um gives 2.33 pF (2.08 pF at cap low).
 XCCS CS VSS sky130_fd_pr__cap_mim_m3_1 W=34 L=34

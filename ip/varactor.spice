@@ -1,7 +1,9 @@
 * Giltune varactors: per side an inversion-mode pfet_01v8 varactor, AC-coupled to the tank through a MIM.
 * TANKP, TANKN: tank nodes (DC at VDD through the coil's centre tap). VTUNE: 0.2 to 1.6 V, drives the
-* varactors' sources and drains only. VBV: the gates' DC bias, 0.2 V nominal, allowed 0.1 to 0.3 V, a
-* fixed voltage (not following VDD). VDD: the n-well (R1). VSS: bias resistors' body and gate MIMs.
+* varactors' sources and drains only. VBV: the gates' DC bias, allowed 0.1 to 0.3 V, a fixed voltage
+* (not following VDD); the bias block makes 0.28 V at tt (0.24 to 0.32 V over the resistor corners),
+* which keeps |Vgs| under 1.98 V with VTUNE at VDD (R12) and the step at or below 1.17 V (ss_cold,
+* benches/varactor.spice at VBV 0.28 V). VDD: the n-well (R1). VSS: bias resistors' body and gate MIMs.
 *
 * Inversion mode (R1): the n-well sits at VDD by its own tap, source and drain at VTUNE, so the gate (at
 * VBV plus its share of the swing, at most 0.61 V at ff_cold) never reaches accumulation. C rises with

@@ -50,3 +50,69 @@ run that made it. Newest at the end of each block's list.
    an eighth of an on unit's loss). Fix: the comment is corrected and the bank bench prints q_off.
 2. **VMID through an nfet passes only up to VDD - Vth** (about 0.8 V at ss_cold); the rest arrives by
    sub-threshold conduction. Harmless: any level from 0.6 to 1.2 V serves the off switch.
+
+## Bias, buffer and control (ip/bias.spice, ip/buffer.spice, ip/ctrl.spice)
+
+1. **pfet_01v8's |Vth| is about 1.0 V at tt and 1.1 V at ss_cold for L >= 0.5 um**, which leaves no
+   mirror headroom at 1.62 V. Fix: pfet_01v8_lvt for the mirrors.
+2. **Sizing runs outside the kit's hsa mode** binned multi-finger devices on total width: per-finger
+   currents differed with nf by up to 35% and the tail diode looked 3.5% below a tail finger. Fix: every
+   run in hsa mode (as the sign-off tool runs), and sizing/bias.spice uses nf = 1 devices.
+3. **Switched nfets on the filtered reference line** dumped channel charge into it at EN (+18 mV), which
+   decayed over the 11 us RC: the tail ran 17% high for tens of microseconds. Fix: all switching on the
+   pfet side; the filtered line feeds only always-on devices.
+4. **An nfet pass device to the cascode gate** stayed nearly off by body effect: EN to 90% tail took
+   63 ns at tt and the cascode bias was kicked. Fix: pfet source switches with full-VDD gate drive;
+   6 to 7 ns now (bias bench, every corner).
+5. **Mirror pfets in triode**: a 3.3 uA cascode-bias generator left 0.11 V across them (2% mismatch).
+   Fix: a 10 uA generator; they keep 0.22 to 0.25 V.
+6. **Ripple on the SW lines**: the bank's 528 um of switch gate coupled +-79 mV onto SW2 at ff_cold and
+   pushed ctrl's output pfet to |Vds| = 2.06 V. Fix: a wider output stage and gate capacitance to both
+   rails on each SW node (+-10 mV); the bank's gate resistors (below) now also isolate the lines.
+7. **A series tail resistor in the buffer** came from a stress estimate that ignored body effect; the
+   simulated tail Vds peaks at 1.41 V. Fix: removed.
+
+8. **The tail's noise at 1 MHz was 10 dB above what issue 4 case 2 assumed** (benches/bias.spice
+   prints it since: 0.965 nA/rtHz, -133.4 dB/Hz against the tail's DC current, sim bias at tt). Cause:
+   not the reference (its microsecond RC cuts it to 8.8 pA/rtHz) but the flicker noise of the one-finger
+   TAILG diode (0.89 of the 0.97 nA/rtHz), copied 40 times, then the intermediate nfet (0.27), the
+   tail's own flicker (0.14) and the pfet diode (0.13). With the amplitude-to-frequency sensitivity
+   measured by transients of the whole VCO (band code 0, tt, trims 3 and 5: df/dln(Itail) peaks at
+   21.5 MHz at VTUNE 1.1 V) that noise alone gives about -110 dBc/Hz at 1 MHz, against the -108 limit
+   at the worst corner. A four-finger diode alone reached -138.1 dB/Hz. Fix: the TAILG diode is 4
+   fingers (W = 20, L = 1, a 10:1 mirror), the tail and diode at L = 1 um (twice the gate area at a
+   lower gm/ID), the trimmed branches and the intermediate 4 times wider (450 uA); the reference RC's
+   second capacitor removed to keep its corner at 12.3 kHz (tt). Now -143.1 dB/Hz at tt, -142.7 at the
+   worst corner (sim bias at each of the five corners), which by the same arithmetic is about
+   -119.5 dBc/Hz at tt. The plan's budget for the bias block's own current is raised from 0.3 to
+   1.0 mA (0.967 mA at tt); power rises from 10.6 to 11.7 mW at tt, of 18.
+9. **V(TAILG) with EN low rose to 0.13 mV at ss_hot** when the off branches grew 4 times: they leak
+   through the minimum pull-down. Fix: XMOT 1 um wide; 0.045 mV (startup at ss_hot).
+10. **Cascode headroom is thin at ss_hot, trim 7** (TAILG at 1.14 V with L = 1 leaves the cascode 20 mV
+    above its saturation voltage; the tail 2.3% low there, within the 10% budget). Not fixed: doubling
+    the cascodes and raising VCP gained only 0.5%.
+
+## Peak terminal voltage (row peak_voltage, reported against 1.98 V)
+
+First whole run (signoff run signoff/giltune.toml, all corners at VDD 1.98 V): 2.038 V, the varactor's
+|Vgs| with VTUNE at VDD at ss_cold; 2.02 V elsewhere on the bank's on switch at band code 7.
+1. **Attempt 1, bank switch.** The on switch's nodes follow the tank's common mode at 2 f0 through the
+   MIMs and dip about 40 mV below VSS while its gate sits at VDD. Fix: a 21 kOhm res_high_po in series
+   with each switch gate, so the gate follows the channel's common mode at 2 f0. The bank's worst came
+   down from 2.02 to 1.99 V (signoff sim peakv at tt, ss_cold, ff_cold); its on-state Q (78 at tt) and
+   off/on (0.158) did not move. The rest (about 10 mV) is the gate's own capacitance to the bulk, which
+   the resistor cannot remove.
+2. **Attempt 2, varactor.** |Vgs| = VTUNE - VBV plus the gate's share of the swing: with VBV 0.2 V and
+   VTUNE at VDD it was 2.04 V at ss_cold. Fix: VBV 0.28 V (XRV in ip/bias.spice), inside the varactor's
+   0.1 to 0.3 V; the step moves to 1.17 V at ss_cold (benches/varactor.spice), still below 1.3 V, with
+   both ends' slopes at most 6.9% of the steepest. The varactor is no longer the worst device.
+3. **Attempt 3, the switch gates' level.** With the gate resistor alone the bank's on switch still
+   reached 1.99 V: the gate follows only three quarters of the channel's ripple. Fix: each bit's SW
+   reaches its units' gate resistors through a divider, 59 kOhm over 2.0 MOhm to VSS (SWDk = 0.971 SWk,
+   57 mV below VDD at 1.98 V; one divider a bit, about 1 uA while on), and the VSS pull-down XPD takes
+   the same static level. The bank no longer holds the worst device: 1.9801 to 1.9804 V at the five
+   corners (signoff sim peakv bank), now on a static ctrl output (XPB2, SWB2 at VDD with 0.1 mV of
+   ripple coupled back from the units' VMID pass gates), that is, at VDD itself; the bank's least
+   on-state Q stays 46.8 at ss_hot and off/on 0.186 at ss_hot_rclow. A gate held at 0 V beside a node
+   held at VDD is at the 1.98 V bound by construction, so the row stays unmet by fractions of a
+   millivolt; it is reported and gates nothing.
