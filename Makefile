@@ -6,6 +6,9 @@
 PYTHON ?= python3
 CONFIG := signoff/giltune.toml
 TT_BENCHES := coil band startup gm swing power pushing peakv
+empty :=
+space := $(empty) $(empty)
+TT_TABLE := build/signoff/giltune.sim.$(subst $(space),+,$(TT_BENCHES))/spec/table.md
 
 .PHONY: all deps coil sizing tt test signoff clean
 
@@ -29,6 +32,8 @@ sizing: deps
 # Every bench at the typical corner, one after the other; the tool prints each figure and row.
 tt: deps
 	signoff sim $(CONFIG) $(TT_BENCHES) --corner tt --samples 0
+	@echo "== the rows at tt ($(TT_TABLE))"
+	@cat $(TT_TABLE)
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -176,8 +176,13 @@ def bench_startup():
         figs[f"viref_off_v{vt}_v"] = viref
         figs[f"vtailg_off_v{vt}_v"] = vtail
         # R13: with EN low the 20 uA reference must sit at a diode voltage, not parked at volts or ground.
+        # viref_off_v is judged by the binding row reference_diode (0.3 to 1.3 V); a start-up from such a
+        # point means nothing, so t90 is then not printed at all and the startup row fails unmeasured.
+        figs["viref_off_v"] = viref
         if not 0.3 < viref < 1.3:
-            fail(f"V(IREF) = {viref:.3f} V with EN low is not a diode voltage (R13)")
+            print(f"measure.py: V(IREF) = {viref:.3f} V with EN low is not a diode voltage (R13); "
+                  "no start-up figure is taken", file=sys.stderr)
+            return {k: v for k, v in figs.items() if k.startswith(("viref", "vtailg"))}
         tend = t[-1]
         peak = mean_peak(t, np.abs(vd), tend - 20e-9, tend)
         early = np.nonzero((t > ten50) & (np.abs(vd) >= 0.9 * peak))[0]

@@ -4,7 +4,8 @@ Giltune start-up bench: EN to 90% of final amplitude, a 1 mV tank imbalance the 
 * with EN low. Band code 7 (the lowest band, most capacitance, slowest growth) at both tuning ends,
 * trim 4. t90 is taken from EN's 50% point to the first time |V(TANKP) - V(TANKN)| reaches 90% of its
 * mean peak over the last 20 ns, which must be settled (benches/measure.py startup). V(IREF) and
-* V(TAILG) at the EN-low point are printed, and the run fails unless V(IREF) is a diode voltage (R13).
+* V(TAILG) at the EN-low point are printed; unless V(IREF) is a diode voltage (R13) no start-up figure
+* is taken, so that the startup row fails unmeasured and the binding row reference_diode fails on it.
 .param band=7 trim=4 vtune=0.2 en0=0 ten=5n vkick=1m ikick=0 vsup={vdd}
 .include fixture.spice
 .control

@@ -33,8 +33,8 @@ row is on extracted transistors):
 - **tt column**: `signoff sim signoff/giltune.toml band swing startup power coil --corner tt` (47 s);
 - **worst column**: `signoff run signoff/giltune.toml` (what `make test` and CI run): every bench at all
   five corners, 30 fixed-seed mismatch samples at ss_hot for the gm margin; the worst value of each row
-  and the corner that gave it. Verdict **SIGNOFF OPEN** (everything that fails is on
-  `signoff/pending`); wall time 2 min 19 s.
+  and the corner that gave it, and the planted fault. Verdict **SIGNOFF OPEN** (everything that fails
+  is on `signoff/pending`); wall time 3 min 41 s.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
@@ -55,8 +55,10 @@ row is on extracted transistors):
 | stretch: pushing | <= 60 MHz/V | | 30.2 MHz/V (tt) | met |
 | reported: peak_voltage at VDD 1.98 V | shown against 1.98 V | | 1.9804 V (ff_cold) | above by 0.4 mV: a static gate output at VDD (pending) |
 
-The project's own rows in the same sign-off run: tuning monotonic in VTUNE at codes 0 and 7 (R1) at
-every corner, held by a goal; bank on-state Q at least 46.8 (ss_hot, plan >= 40); bank off/on at most
+The project's own rows in the same sign-off run: V(IREF) with EN low a diode voltage, 0.76 to 0.81 V
+(R13, binding; a planted fault, `tests/faults/r13_reference_switch.patch`, opens the reference's path
+and is caught by this row); tuning monotonic in VTUNE at codes 0 and 7 (R1) at every corner, held by a
+goal; bank on-state Q at least 46.8 (ss_hot, plan >= 40); bank off/on at most
 0.186 (ss_hot_rclow, plan <= 0.2); tail current within 2.7% of 0.45 mA x (6 + trim) (ss_cold); EN to
 90% tail current at most 6.0 ns (ss_hot).
 
@@ -91,4 +93,4 @@ corner.
 | `signoff/` | `giltune.limits.toml` (the locked limits, an equal copy), `giltune.toml` (cells, benches, the project's own rows), `pending` |
 | `docs/` | `design-notes.md` (each design failure, its cause and fix), `review.md` (the plan review's findings and the runs that show their fixes), `plots/` |
 | `doc/design_review.rst` | the second review's cases (issue 4) and what was run for each |
-| `tests/` | pytest: the coil fit |
+| `tests/` | pytest: the coil fit; `tests/faults/`: planted faults (deliberate test bugs) that the sign-off run applies to a copy |

@@ -116,3 +116,18 @@ First whole run (signoff run signoff/giltune.toml, all corners at VDD 1.98 V): 2
    on-state Q stays 46.8 at ss_hot and off/on 0.186 at ss_hot_rclow. A gate held at 0 V beside a node
    held at VDD is at the 1.98 V bound by construction, so the row stays unmet by fractions of a
    millivolt; it is reported and gates nothing.
+
+## Benches (benches/)
+
+1. **The peak-voltage bench found no device** in its first run: the tool's run folder holds the deck
+   (run.sp) with the cells in a separate cells.spice that it includes. Fix: measure.py follows the
+   deck's .include lines when it flattens the netlist.
+2. **`.if` in the fixture broke the kit's parameters** (ngspice: "Undefined parameter [rrdl]" in the
+   kit's models) when the coil leads' wire resistance was to be switched in for issue 4 case 1. Fix:
+   the case was run on a scratch copy of the fixture with the two resistors written in; the fixture
+   keeps no switch.
+3. **The planted R13 fault was not a catch** at first: the startup bench's post script stopped with an
+   error on a bad V(IREF), so every startup run gave no value, and the sign-off tool counts an error as
+   no catch (a row must go from pass to fail). Fix: the bench prints V(IREF) at the EN-low point as a
+   figure, the binding project row reference_diode judges it (0.3 to 1.3 V), and no start-up figure is
+   taken from such a point; the fault now fails that row with 50.2 V (signoff run).
