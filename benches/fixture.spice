@@ -26,9 +26,13 @@ VT0 TRIM0 0 DC {vsup*(trim-2*floor(trim/2))}
 VEN EN 0 PWL(0 {en0*vsup} {ten} {en0*vsup} {ten+100p} {vsup})
 
 XDUT VDD 0 TANKP TANKN IREF VTUNE BAND2 BAND1 BAND0 TRIM2 TRIM1 TRIM0 EN OUTP OUTN giltune
-* The coil: P through the kick source (0 V but in the start-up bench), N direct, centre tap at VDD.
+* The coil: P through the kick source (0 V but in the start-up bench), centre tap at VDD.
 VKICK COILP TANKP DC {vkick}
-XCOIL COILP TANKN VDD coil
+XCOIL COILPE COILNE VDD coil
+* Tank trunk and via resistance, 0.3 Ohm a side (issue 4 case 1: a 200 um x 20 um met5 trunk with its
+* vias), in the path of the circulating current, until the core's extraction carries its resistance.
+RTRP COILP COILPE 0.3
+RTRN TANKN COILNE 0.3
 * Steady-state start: 1 mA for 200 ps into TANKP out of TANKN, about 0.1 V of imbalance. Its AC 1 is
 * the differential test current of the AC benches: then V(TANKP) - V(TANKN) is the tank impedance.
 IKICK TANKN TANKP DC 0 AC 1 PULSE(0 {ikick} 0 10p 10p 200p 1)

@@ -22,9 +22,14 @@ the least ratio falls from 2.89 to 2.39 (code 7, VTUNE 1.6 V, 2.00 GHz; loss 4.5
 negative conductance 13.05 mS). This design keeps the margin, because its pair gives 13 mS rather than
 the plan's 11.5 mS.
 
-*Status: not built yet.* The core is not drawn or extracted (plan issue 2). The rule is in the pending
-row ``layout``: the extraction carries the wire and via resistance of the tank, bank, varactor and
-common-source nets, and every binding row runs on that netlist.
+*Fix, in the benches.* Every circuit bench now carries 0.3 Ohm a side of trunk and via resistance in
+the coil leads (``benches/fixture.spice``), as it carries the route and core-wiring capacitance, until
+the extraction carries the resistance. ``signoff run signoff/giltune.toml``: gm_margin 2.35 at ss_hot
+(30 samples), start-up 15.1 ns (ss_hot), swing 901 mV (ss_hot): every row still met.
+
+*Status: fixed in the benches; not built yet in the layout.* The core is not drawn or extracted (plan
+issue 2). The rule is in the pending row ``layout``: the extraction carries the wire and via resistance
+of the tank, bank, varactor and common-source nets, and every binding row runs on that netlist.
 
 2. Bias-mirror noise at 1 MHz reaches phase noise unfiltered
 -----------------------------------------------------------
@@ -66,8 +71,8 @@ be about 84% of the small-signal one and the overlap 13% instead of 35%. The mod
 
 *Run.* The band bench compares the oscillating frequency with the small-signal resonance at both tuning
 ends of codes 0 and 7 (``ls_ss_*_pct``; ``signoff run signoff/giltune.toml``, every corner). The shift
-is 1.2 to 2.2% and nearly the same at both ends: at ss_cold the tuning range of code 0 is 185.6 MHz in
-oscillation against 189.3 MHz small-signal (98%), and of code 7, 87.2 against 86.2 MHz. The step sits
+is 1.6 to 2.6% and nearly the same at both ends: at ss_cold the tuning range of code 0 is 186.2 MHz in
+oscillation against 188.4 MHz small-signal (99%), and of code 7, 88.4 against 85.8 MHz. The step sits
 at 1.17 V at ss_cold (``benches/varactor.spice``), and the coupling MIM divides the gate's swing.
 
 *Status: not built yet.* The model (issue 3) is not built; its pending row ``model`` carries the rule:

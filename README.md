@@ -29,22 +29,23 @@ EN; OUTP, OUTN to the prescaler's gates.
 ## Results
 
 Two runs on this machine (8 cores), 2026-12-25, both on the schematic (the core is not drawn yet, so no
-row is on extracted transistors):
-- **tt column**: `signoff sim signoff/giltune.toml band swing startup power coil --corner tt` (47 s);
+row is on extracted transistors); every circuit bench carries the route and core-wiring capacitance and
+0.3 Ohm a side of tank trunk resistance (`benches/fixture.spice`) until extraction replaces them:
+- **tt column**: `signoff sim signoff/giltune.toml band swing startup power coil --corner tt` (63 s);
 - **worst column**: `signoff run signoff/giltune.toml` (what `make test` and CI run): every bench at all
-  five corners, 30 fixed-seed mismatch samples at ss_hot for the gm margin; the worst value of each row
-  and the corner that gave it, and the planted fault. Verdict **SIGNOFF OPEN** (everything that fails
-  is on `signoff/pending`); wall time 3 min 41 s.
+  five corners, 30 fixed-seed mismatch samples at ss_hot for the gm margin, and the two planted faults;
+  the worst value of each row and the corner that gave it. Verdict **SIGNOFF OPEN** (everything that
+  fails is on `signoff/pending`); wall time 4 min 44 s.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| band_low: code 7's lowest frequency | <= 2.30 GHz | 2.130 GHz | 2.235 GHz (ss_hot_rclow) | met |
-| band_high: code 0's highest frequency | >= 2.60 GHz | 2.897 GHz | 2.812 GHz (ss_cold) | met |
-| startup: EN to 90% amplitude, 1 mV kick | <= 150 ns | 11.8 ns | 14.8 ns (ss_hot) | met |
-| gm_margin: negative conductance over loss | >= 2 | | 2.84 (ss_hot, sample 26 of 30) | met |
-| swing: buffered, into the prescaler load | >= 400 mVpp | 1019 mV | 921 mV (ss_hot) | met |
+| band_low: code 7's lowest frequency | <= 2.30 GHz | 2.130 GHz | 2.241 GHz (ff_cold) | met |
+| band_high: code 0's highest frequency | >= 2.60 GHz | 2.896 GHz | 2.808 GHz (ss_cold) | met |
+| startup: EN to 90% amplitude, 1 mV kick | <= 150 ns | 12.1 ns | 15.1 ns (ss_hot) | met |
+| gm_margin: negative conductance over loss | >= 2 | | 2.35 (ss_hot, sample 26 of 30) | met |
+| swing: buffered, into the prescaler load | >= 400 mVpp | 1020 mV | 901 mV (ss_hot) | met |
 | overlap (model) | >= 20 % | | | not built (model, issue 3) |
-| power | <= 18 mW | 11.69 mW | (tt only) | met |
+| power | <= 18 mW | 11.70 mW | (tt only) | met |
 | phase_noise (model) | <= -108 dBc/Hz | | | not built (model, issue 3) |
 | model_freq (model) | <= 1.5 % | | | not built (model, issue 3) |
 | coil_l: L error, 2.2 to 2.8 GHz | <= 3 % | 1.02 % | (tt only) | met |
@@ -52,15 +53,16 @@ row is on extracted transistors):
 | coil_rezd: least Re(Zd) | >= 0.001 Ohm | 0.400 Ohm | (tt only) | met |
 | coil_srf: self-resonance | >= 7 GHz | 9.02 GHz | (tt only) | met |
 | stretch: phase_noise_typ (model) | <= -114 dBc/Hz | | | not built (model, issue 3) |
-| stretch: pushing | <= 60 MHz/V | | 30.2 MHz/V (tt) | met |
-| reported: peak_voltage at VDD 1.98 V | shown against 1.98 V | | 1.9804 V (ff_cold) | above by 0.4 mV: a static gate output at VDD (pending) |
+| stretch: pushing | <= 60 MHz/V | | 31.8 MHz/V (tt) | met |
+| reported: peak_voltage at VDD 1.98 V | shown against 1.98 V | | 1.9802 V (ff_cold) | above by 0.2 mV: a static gate output at VDD (pending) |
 
-The project's own rows in the same sign-off run: V(IREF) with EN low a diode voltage, 0.76 to 0.81 V
-(R13, binding; a planted fault, `tests/faults/r13_reference_switch.patch`, opens the reference's path
-and is caught by this row); tuning monotonic in VTUNE at codes 0 and 7 (R1) at every corner, held by a
-goal; bank on-state Q at least 46.8 (ss_hot, plan >= 40); bank off/on at most
-0.186 (ss_hot_rclow, plan <= 0.2); tail current within 2.7% of 0.45 mA x (6 + trim) (ss_cold); EN to
-90% tail current at most 6.0 ns (ss_hot).
+The project's own rows in the same sign-off run. Binding: the tank's resonance monotonic in VTUNE at
+codes 0 and 7 at every corner (R1; a goal holds it at 1, and the planted fault
+`tests/faults/r1_varactor_well.patch`, the varactors' n-well on VTUNE, is caught by it); V(IREF) with
+EN low a diode voltage, 0.76 to 0.81 V (R13; the planted fault `tests/faults/r13_reference_switch.patch`,
+a switch in the reference's path, is caught by it). Stretch, against the plan's budgets: bank on-state Q
+at least 46.8 (ss_hot, plan >= 40); bank off/on at most 0.186 (ss_hot_rclow, plan <= 0.2); tail current
+within 2.7% of 0.45 mA x (6 + trim) (ss_cold); EN to 90% tail current at most 6.0 ns (ss_hot).
 
 ## Commands
 

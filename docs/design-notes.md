@@ -131,3 +131,10 @@ First whole run (signoff run signoff/giltune.toml, all corners at VDD 1.98 V): 2
    no catch (a row must go from pass to fail). Fix: the bench prints V(IREF) at the EN-low point as a
    figure, the binding project row reference_diode judges it (0.3 to 1.3 V), and no start-up figure is
    taken from such a point; the fault now fails that row with 50.2 V (signoff run).
+4. **The benches carried no wire resistance** (issue 4 case 1): capacitance-only wire loads flatter the
+   gm margin, start-up and swing. Fix: 0.3 Ohm a side of tank trunk and via resistance in the coil
+   leads of benches/fixture.spice until the extraction carries it; gm_margin 2.84 -> 2.35 at ss_hot
+   (30 samples), band_low's worst 2.235 -> 2.241 GHz, every row still met (signoff run).
+5. **A fault aimed at a goal is refused** ("fails = 'goals' is not a check that can catch a fault"), and
+   a stretch row cannot fail. Fix: tuning_monotonic is a binding project row (the goal on it stays), and
+   the R1 fault fails that row.
