@@ -22,12 +22,17 @@ deps:
 coil: deps
 	$(PYTHON) coil/fit.py
 
-# Sizing tables (design aids): gm/ID of nfet_01v8 and the varactor's C-V at tt, ss_hot and ff_cold.
+# Sizing tables (design aids, committed with their generators): gm/ID of nfet_01v8 and the varactor's
+# C-V at tt, ss_hot and ff_cold (and ss_cold), the bias block's devices and the bank switch.
 sizing: deps
 	$(PYTHON) sizing/run.py sizing/nfet_gmid.spice tt ss_hot ff_cold
 	$(PYTHON) sizing/tables.py
-	$(PYTHON) sizing/run.py sizing/varactor_cv.spice tt ss_hot ff_cold
+	$(PYTHON) sizing/run.py sizing/varactor_cv.spice tt ss_hot ff_cold ss_cold
 	$(PYTHON) sizing/varactor_cv.py
+	$(PYTHON) sizing/run.py sizing/bias.spice tt ss_hot ss_cold ff_cold
+	$(PYTHON) sizing/logtables.py bias tt ss_hot ss_cold ff_cold
+	$(PYTHON) sizing/run.py sizing/bank_switch.spice tt ss_hot ss_cold ff_cold
+	$(PYTHON) sizing/logtables.py bank_switch tt ss_hot ss_cold ff_cold
 
 # Every bench at the typical corner, one after the other; the tool prints each figure and row.
 tt: deps

@@ -24,7 +24,7 @@ XC t gc t nw sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.29 ps=
 XD t gd t nw sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 .control
 set num_threads=1
-* bins: W = 2 um -> wmin 1 um; L = 0.15 -> pshort_model.32, L = 0.5 -> pshort_model.30
+* bins: W = 2 um -> wmin 1 um; L = 0.15 -> pshort_model.32, L = 0.5 -> pshort_model.29 (the bins ngspice picks in the hsa mode that sizing/run.py sets, as the benches run)
 echo "vtune_v c_a_ff q_a_qs q_a_nqs c_b_ff q_b_qs q_b_nqs c_c_ff q_c_qs q_c_nqs c_d_ff q_d_qs q_d_nqs" > varactor_cv.dat
 let wr = 2*pi*2.4e9
 foreach vt 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25 1.3 1.35 1.4 1.45 1.5 1.55 1.6 1.65 1.7 1.75 1.8 1.85 1.9 1.95 1.98
@@ -32,7 +32,7 @@ foreach vt 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75
   altermod xa:pshort_model.32 acnqsmod=0
   altermod xb:pshort_model.32 acnqsmod=0
   altermod xc:pshort_model.32 acnqsmod=0
-  altermod xd:pshort_model.30 acnqsmod=0
+  altermod xd:pshort_model.29 acnqsmod=0
   ac lin 3 2.3e9 2.4e9
   foreach x a b c d
     let y = -i(vg$x)
@@ -44,7 +44,7 @@ foreach vt 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75
   altermod xa:pshort_model.32 acnqsmod=1
   altermod xb:pshort_model.32 acnqsmod=1
   altermod xc:pshort_model.32 acnqsmod=1
-  altermod xd:pshort_model.30 acnqsmod=1
+  altermod xd:pshort_model.29 acnqsmod=1
   ac lin 3 2.3e9 2.4e9
   foreach x a b c d
     let y = -i(vg$x)

@@ -80,8 +80,8 @@ Two commands do all the set-up on a fresh machine of this project's kind (ngspic
 is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
 on `signoff/pending` with its reason; that is where Giltune is now (see the table above).
 
-`make sizing` remakes the sizing tables (gm/ID of nfet_01v8, the varactor's C-V) at tt, ss_hot and
-ff_cold; while designing, `signoff sim signoff/giltune.toml BENCH --corner tt` runs one bench at one
+`make sizing` remakes the sizing tables at tt, ss_hot and ff_cold (and ss_cold where a deck needs it);
+while designing, `signoff sim signoff/giltune.toml BENCH --corner tt` runs one bench at one
 corner.
 
 ## Where things are
@@ -91,7 +91,7 @@ corner.
 | `ip/` | one hand-written SPICE subcircuit a block, the reasons for each device's size beside it; `ip/coil.spice` is generated |
 | `coil/fit.py` | the coil model's generator: a ladder fitted to L and Q from Zd = Z11 + Z22 - Z21 - Z12 |
 | `benches/` | plain ngspice decks, one a row set; `fixture.spice` wires the IP, coil, prescaler load, wire loads and sources as the specification reads them; `measure.py` takes the figures from the waveforms |
-| `sizing/` | the gm/ID and C-V decks and their generated tables, which the device comments cite |
+| `sizing/` | the sizing decks (gm/ID of nfet_01v8, the varactor's C-V, the bias block's devices, the bank switch) and their generated tables (`*.csv`, `*.txt`), which the device comments cite; `make sizing` remakes them |
 | `signoff/` | `giltune.limits.toml` (the locked limits, an equal copy), `giltune.toml` (cells, benches, the project's own rows), `pending` |
 | `docs/` | `design-notes.md` (each design failure, its cause and fix), `review.md` (the plan review's findings and the runs that show their fixes), `plots/` |
 | `doc/design_review.rst` | the second review's cases (issue 4) and what was run for each |

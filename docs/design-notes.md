@@ -138,3 +138,7 @@ First whole run (signoff run signoff/giltune.toml, all corners at VDD 1.98 V): 2
 5. **A fault aimed at a goal is refused** ("fails = 'goals' is not a check that can catch a fault"), and
    a stretch row cannot fail. Fix: tuning_monotonic is a binding project row (the goal on it stays), and
    the R1 fault fails that row.
+6. **The varactor's C-V deck stopped** once the sizing runs took the benches' hsa mode ("no such device
+   or model name xd:pshort_model.30"): its altermod names a model bin, and the L = 0.5 um comparison
+   device sits in bin 29 in that mode. Fix: the deck names bin 29; the L = 0.15 um columns, which the
+   varactor is sized from, did not change when the tables were remade.
