@@ -140,5 +140,6 @@ First whole run (signoff run signoff/giltune.toml, all corners at VDD 1.98 V): 2
    the R1 fault fails that row.
 6. **The varactor's C-V deck stopped** once the sizing runs took the benches' hsa mode ("no such device
    or model name xd:pshort_model.30"): its altermod names a model bin, and the L = 0.5 um comparison
-   device sits in bin 29 in that mode. Fix: the deck names bin 29; the L = 0.15 um columns, which the
-   varactor is sized from, did not change when the tables were remade.
+   device sits in bin 29 in that mode. Fix: the deck names bin 29. When the tables were remade, the
+   L = 0.15 um columns, which the varactor is sized from, stayed the same at tt, ss_hot and ss_cold and
+   moved only in the last digit of a few quasi-static Q entries at ff_cold.
