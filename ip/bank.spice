@@ -20,8 +20,10 @@
 * parasitic.
 XCA A TANKP sky130_fd_pr__cap_mim_m3_1 W=13.7 L=13.7
 XCB B TANKN sky130_fd_pr__cap_mim_m3_1 W=13.7 L=13.7
-* Switch: nfet_01v8 W = 132 um (33 fingers of 4 um), L = 0.15. On, Vgs = VDD with A and B at 0 V
-* (R2): Ron = 1000 Ohm um / 132 um = 7.6 Ohm at ss_hot, so a side sees Ron/2 in series with the MIM:
+* Switch: nfet_01v8 W = 132 um (33 fingers of 4 um), L = 0.15. On, the gate at the divided level
+* 0.971 VDD (below) with A and B at 0 V (R2): Ron = 1000 Ohm um / 132 um = 7.6 Ohm at ss_hot with the
+* gate at VDD (sizing/bank_switch_ss_hot.txt), a little more at 0.971 VDD; a side sees Ron/2 in series
+* with the MIM:
 * Q = 2/(w Ron Cm) = 48 at 2.0 GHz with cap high (0.434 pF), against 40. A wider switch buys Q with
 * off/on: both scale with W/Cm, and 132 um keeps off/on <= 0.19 at every corner. Off, A and B sit at
 * VMID and swing about +-0.7 V in antiphase at ff_cold, so the lower node stays above 0.2 V: Vgs <=
