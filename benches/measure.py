@@ -10,6 +10,7 @@ printed for it, and no old value stands.
 """
 import glob
 import math
+from collections import deque
 import os
 import re
 import sys
@@ -113,6 +114,20 @@ def mean_peak(t, vd, t0, t1):
     return x[i].mean()
 
 
+def envelope(t, x, period):
+    """Largest x over the preceding period at each sample (a running peak detector)."""
+    out = np.empty_like(x)
+    q = deque()
+    for i in range(len(x)):
+        while q and x[q[-1]] <= x[i]:
+            q.pop()
+        q.append(i)
+        while t[q[0]] < t[i] - period:
+            q.popleft()
+        out[i] = x[q[0]]
+    return out
+
+
 def resonance(f, z):
     """Frequency of the largest |Z| of a sampled sweep, refined by a parabola through three points."""
     m = np.abs(z)
@@ -184,15 +199,38 @@ def bench_startup():
                   "no start-up figure is taken", file=sys.stderr)
             return {k: v for k, v in figs.items() if k.startswith(("viref", "vtailg"))}
         tend = t[-1]
+        # L1: prove steady oscillation before taking a final amplitude. A dead tank settles at the
+        # kick's DC level (1 mV) and would read as a fast start. Steady means rising zero crossings
+        # through the last 20 ns (at least 20 of them, the last within 2 ns of the end) and a
+        # differential peak of at least 0.2 V there. Without it no final amplitude exists: t90 is then
+        # printed as the run's span after EN, a lower bound, so that the startup row fails measured.
+        tc = rising_crossings(t, vd)
+        late = tc[tc >= tend - 20e-9]
+        peak = float(np.max(np.abs(vd[t >= tend - 20e-9])))
+        if len(late) < 20 or late[-1] < tend - 2e-9 or peak < 0.2:
+            print(f"measure.py: VTUNE {vt}: no steady oscillation in the last 20 ns ({len(late)} rising "
+                  f"zero crossings, differential peak {peak * 1e3:.2f} mV); t90 is at least the run's "
+                  f"{(tend - ten50) * 1e9:.1f} ns after EN", file=sys.stderr)
+            figs[f"t90_v{vt}_ns"] = (tend - ten50) * 1e9
+            figs[f"peak_v{vt}_v"] = peak
+            worst = max(worst, tend - ten50)
+            continue
         peak = mean_peak(t, np.abs(vd), tend - 20e-9, tend)
-        early = np.nonzero((t > ten50) & (np.abs(vd) >= 0.9 * peak))[0]
-        if len(early) == 0:
-            raise Missing("the tank never reaches 90% of its final amplitude")
-        t90 = t[early[0]] - ten50
         # The last 20 ns must be settled: the amplitude there within 5% of the 20 ns before it.
         prev = mean_peak(t, np.abs(vd), tend - 40e-9, tend - 20e-9)
-        if t[early[0]] > tend - 20e-9 or abs(prev / peak - 1) > 0.05:
+        if abs(prev / peak - 1) > 0.05:
             raise Missing(f"oscillation not settled by the end of the run (VTUNE {vt})")
+        # Envelope: the largest |vd| over one period (the final period) before each sample.
+        period = (late[-1] - late[0]) / (len(late) - 1)
+        env = envelope(t, np.abs(vd), period)
+        # t90 after the last time the amplitude was below 10% of its final value (after EN): a kick
+        # transient or a false early swing before that does not count.
+        low = np.nonzero((t > ten50) & (env < 0.1 * peak))[0]
+        start = t[low[-1]] if len(low) else ten50
+        early = np.nonzero((t > start) & (np.abs(vd) >= 0.9 * peak))[0]
+        if len(early) == 0 or t[early[0]] > tend - 20e-9:
+            raise Missing(f"the tank reaches 90% of its final amplitude only in the settled window (VTUNE {vt})")
+        t90 = t[early[0]] - ten50
         figs[f"t90_v{vt}_ns"] = t90 * 1e9
         figs[f"peak_v{vt}_v"] = peak
         worst = max(worst, t90)

@@ -94,5 +94,5 @@ corner.
 | `sizing/` | the sizing decks (gm/ID of nfet_01v8, the varactor's C-V, the bias block's devices, the bank switch) and their generated tables (`*.csv`, `*.txt`), which the device comments cite; `make sizing` remakes them |
 | `signoff/` | `giltune.limits.toml` (the locked limits, an equal copy), `giltune.toml` (cells, benches, the project's own rows), `pending` |
 | `docs/` | `design-notes.md` (each design failure, its cause and fix), `review.md` (the plan review's findings and the runs that show their fixes), `plots/` |
-| `doc/design_review.rst` | the second review's cases (issue 4) and what was run for each |
+| `docs/review-cases.md` | the second review's cases (issue 4) and what was run for each |
 | `tests/` | pytest: the coil fit; `tests/faults/`: planted faults (deliberate test bugs) that the sign-off run applies to a copy |

@@ -4,7 +4,7 @@ One line for each finding of the design review of the plan (`../shared/design-re
 the test or run that shows its fix holds, and its latest result. "signoff run" is
 `signoff run signoff/giltune.toml` of 2026-12-25 (every bench at every corner, on the schematic: the core
 is not yet drawn); "sim BENCH at C" is `signoff sim signoff/giltune.toml BENCH --corner C`. The cases of
-the second review (issue 4) are in `doc/design_review.rst`.
+the second review (issue 4) are in `docs/review-cases.md`.
 
 | # | fix | shown by | latest result |
 |---|---|---|---|
