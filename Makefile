@@ -1,6 +1,8 @@
 # Giltune: 2.4 GHz differential LC VCO hard IP on SKY130.
-#   make        the main job: set-up, the coil model, then every bench at tt with the table of results
-#   make test   set-up, the Python tests, then the whole sign-off run (every bench at every corner)
+#   make        the main job: set-up, the coil model, the core's layout and extraction, then every bench
+#               at tt with the table of results
+#   make test   set-up, the layout, the Python tests, then the whole sign-off runs: the core alone
+#               (DRC, LVS, extraction, area) and the VCO (every bench at every corner, extracted core)
 # Needs the machine's tools: ngspice, the sky130A kit under PDK_ROOT and the sign-off command `signoff`.
 
 PYTHON ?= python3
@@ -10,9 +12,9 @@ empty :=
 space := $(empty) $(empty)
 TT_TABLE := build/signoff/giltune.sim.$(subst $(space),+,$(TT_BENCHES))/spec/table.md
 
-.PHONY: all deps coil sizing tt test signoff clean
+.PHONY: all deps coil layout layout-png sizing tt test signoff clean
 
-all: deps coil tt
+all: deps coil layout tt
 
 # Set-up: the Python packages that the project imports (requirements.txt).
 deps:
@@ -21,6 +23,20 @@ deps:
 # The coil model is generated: coil/fit.py writes ip/coil.spice.
 coil: deps
 	$(PYTHON) coil/fit.py
+
+# The core's layout: layout/core.py draws build/gds/core.gds (never committed) and writes the series
+# resistances that the capacitance-only extraction drops (build/gds/core_wires.spice, committed as
+# benches/core_wires.spice, which the benches include; signoff's [[rebuilt]] compares the two). Then
+# Magic's extraction through signoff, regrouped into the drawn rows (layout/regroup.py), is the netlist
+# that signoff/giltune.toml simulates for the core.
+layout: deps
+	$(PYTHON) layout/core.py
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/regroup.py build/extracted/core.spice ip/core.spice core build/extracted/core.grouped.spice
+
+# The layout's picture for the docs (docs/plots/core_layout.png), from the built GDS.
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/plot.py build/gds/core.gds docs/plots/core_layout.png
 
 # Sizing tables (design aids, committed with their generators): gm/ID of nfet_01v8 and the varactor's
 # C-V at tt, ss_hot and ff_cold (and ss_cold), the bias block's devices and the bank switch.
@@ -35,13 +51,14 @@ sizing: deps
 	$(PYTHON) sizing/logtables.py bank_switch tt ss_hot ss_cold ff_cold
 
 # Every bench at the typical corner, one after the other; the tool prints each figure and row.
-tt: deps
+tt: deps layout
 	signoff sim $(CONFIG) $(TT_BENCHES) --corner tt --samples 0
 	@echo "== the rows at tt ($(TT_TABLE))"
 	@cat $(TT_TABLE)
 
-test: deps
+test: deps layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 clean:

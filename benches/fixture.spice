@@ -29,18 +29,17 @@ XDUT VDD 0 TANKP TANKN IREF VTUNE BAND2 BAND1 BAND0 TRIM2 TRIM1 TRIM0 EN OUTP OU
 * The coil: P through the kick source (0 V but in the start-up bench), centre tap at VDD.
 VKICK COILP TANKP DC {vkick}
 XCOIL COILPE COILNE VDD coil
-* Tank trunk and via resistance, 0.3 Ohm a side (issue 4 case 1: a 200 um x 20 um met5 trunk with its
-* vias), in the path of the circulating current, until the core's extraction carries its resistance.
-RTRP COILP COILPE 0.3
-RTRN TANKN COILNE 0.3
+* Tank series resistance that the core's capacitance-only extraction drops (trunks, via4 cuts, the
+* blocks' straps and MIM plates), as one resistor a coil lead, and the pair's gate poly loss, both
+* computed from the drawn core by layout/core.py with their temperature coefficients (L2, L3).
+.include core_wires.spice
 * Steady-state start: 1 mA for 200 ps into TANKP out of TANKN, about 0.1 V of imbalance. Its AC 1 is
 * the differential test current of the AC benches: then V(TANKP) - V(TANKN) is the tank impedance.
 IKICK TANKN TANKP DC 0 AC 1 PULSE(0 {ikick} 0 10p 10p 200p 1)
 XPRE OUTP OUTN VDDP 0 prescaler
 
 * Wire loads (R5): 80 fF a tank node of route outside the core (coil leads, buffer gates) until the
-* top level is drawn, and 100 fF a tank node of the core's own wiring until the core is extracted.
+* top level is drawn. The core's own wiring is in its extracted netlist (the 100 fF a node that stood
+* for it went with the extraction).
 CRTP TANKP 0 80f
 CRTN TANKN 0 80f
-CCWP TANKP 0 100f
-CCWN TANKN 0 100f

@@ -260,7 +260,12 @@ def bench_gm():
             if g_off <= 0:
                 raise Missing(f"code {code} VTUNE {vt}: tank loss {g_off} S is not positive")
             ratio = (g_off - g_on) / g_off
-            figs[f"ratio_c{code}_v{vt.replace('.', 'p')}"] = ratio
+            tag = f"c{code}_v{vt.replace('.', 'p')}"
+            figs[f"ratio_{tag}"] = ratio
+            # The biased tank's resonance and loss at each point, for the schematic-against-extracted
+            # table (L4): the loss is the whole tank's (coil, core, buffer gates, wires) with the tail off.
+            figs[f"f0_{tag}_ghz"] = f0 / 1e9
+            figs[f"loss_{tag}_ms"] = g_off * 1e3
             if ratio < least:
                 least, where = ratio, (code, vt, f0, g_off, g_off - g_on)
     figs["ratio"] = least

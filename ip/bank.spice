@@ -74,11 +74,10 @@ XRT1 SW1 SWD1 VSS sky130_fd_pr__res_high_po W=0.35 L=58
 XRD1 SWD1 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=2005
 XRT2 SW2 SWD2 VSS sky130_fd_pr__res_high_po W=0.35 L=58
 XRD2 SWD2 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=2005
-* Fixed differential MIM, the lead's tuning point: a side carries twice its value. 14 x 14 um = 0.400 pF
-* across, 0.80 pF a side, for code 0 at VTUNE 0.2 V = 3.08 pF a side at tt (frequency plan: 0.83 pF
-* outside the bank and varactors, 1.23 pF of bank at code 0, 1.03 pF of varactor). Retune W = L from
-* the AC run of the whole core: 1 um more of W = L adds 113 fF a side (57 fF across).
-* Bottom plate (c1, met3) on TANKN: its parasitic to substrate lands on one side; the layout may draw
-* the capacitor as two anti-parallel halves of 9.8 x 9.8 um.
-XCF TANKP TANKN sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+* No fixed differential MIM. The first cut carried 0.40 pF across (0.80 pF a side), the lead's tuning
+* point for code 0 at VTUNE 0.2 V. The drawn core's wiring adds about 0.9 pF a tank node and the
+* varactor's gate wiring 1.3 pF a gate node (signoff extract of the core), which took the top of code 0
+* from 2.875 to 2.528 GHz at tt (gm bench, small-signal resonance). With the fixed MIM and the
+* varactor's gate MIMs removed it is 2.839 GHz and code 7's bottom 2.113 GHz (signoff sim gm at tt,
+* extracted core), the frequency plan's 2.82 and 2.12 GHz (R7) (docs/design-notes.md, layout note 2).
 .ends bank

@@ -11,6 +11,12 @@
 * loss in simulation only.
 XM1 TANKP TANKN CS VSS sky130_fd_pr__nfet_01v8 W=224 L=0.15 nf=28 ad=32.48 as=34.8 pd=232.12 ps=248.7
 XM2 TANKN TANKP CS VSS sky130_fd_pr__nfet_01v8 W=224 L=0.15 nf=28 ad=32.48 as=34.8 pd=232.12 ps=248.7
+* The layout's dummy fingers (layout/pair.py): one at each end of each of the pair's two diffusion rows,
+* 8 um x 0.15 like the pair's, gate and body on VSS, both strips on CS (off, shorted: no current). The
+* sign-off LVS keeps a device whose source and drain are shorted but whose gate is not, so they are listed
+* here; they load CS with their gate and junction capacitance, as drawn. ad/pd: their four outer strips
+* (0.33 x 8 um each); their inner strips are the pair's end sources, counted in XM1/XM2's as.
+XMD CS VSS CS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=4 ad=10.56 as=0 pd=34.64 ps=0
 * Tail: 40 fingers of 5 um at L = 1, ten times the bias block's TAILG diode (nfet_01v8 W = 20, L = 1,
 * nf = 4: the same fingers), so tail = 10 x diode = 0.45 mA x (6 + trim): 4.5 mA at trim 4.
 * sizing/nfet_gmid_tt.csv, L = 1.0: gm/ID 4.2 /V at 22.5 uA/um (Vgs 1.03 V), W = 200 um; Vdsat about

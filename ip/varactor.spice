@@ -23,7 +23,8 @@
 *
 * Sizes, per side, set together for four budgets (tt unless named):
 *   swing 0.47 pF at the tank over VTUNE 0.2 to 1.6 V: Ctank = Cc (Cv + Cg) / (Cc + Cv + Cg);
-*   gate node Cc + Cv + Cg >= 4 pF at the depletion end (bias-resistor noise, R8): 4.16 pF;
+*   gate node Cc + Cv + Cg >= 4 pF at the depletion end (bias-resistor noise, R8): 4.16 pF on the
+*   schematic with the first cut's gate MIM; 5.2 pF on the extracted core without it (Cg the wiring);
 *   |Vgs| <= 1.98 V at ff_cold, trim 7, 0.8 V a node (R12): 1.6 V - VBV + k 0.8 V, k = Cc/(Cc + Cv + Cg)
 *   = 0.32 in inversion at cap low: 1.66 V in the bench's transient (2.04 V with VTUNE at VDD);
 *   Q >= 30 at 2.4 GHz: the kit's model is quasi-static (acnqsmod = 0) and shows no channel loss; with
@@ -31,8 +32,8 @@
 *   at the tank by (Cv + Cg)/Cv x (Cc + Cv + Cg)/Cc, to 31 (tt). That least Q sets L = 0.15: at
 *   L = 0.5 a finger's mid-step Q is 1.5 (q_nqs_l05_g02), for a C ratio (5.5) that is not needed.
 * The device's C ratio over 0.2 to 1.6 V (2.6) is more than the tank needs once Cc is large enough for
-* the gate node: Cg = 0.25 pF to VSS brings Cv + Cg to 1.86 to 4.32 pF (2.3) at less cost than a
-* larger device.
+* the gate node: the first cut's Cg = 0.25 pF to VSS brought Cv + Cg to 1.86 to 4.32 pF (2.3); the drawn
+* gate wiring (1.28 pF) now brings it to 2.85 to 5.31 pF (1.9), the swing the extracted core tunes with.
 .subckt varactor TANKP TANKN VTUNE VBV VDD VSS
 * Varactors: per side 20 rows of 75 fingers of 2 um at L = 0.15 (W = 3000 um): Cv 1.57 pF at VTUNE
 * 0.2 V, 4.03 pF at 1.6 V (tt, 0.522 and 1.344 fF/um). Minimum L for the least channel resistance (Q
@@ -89,10 +90,11 @@ XVN19 VTUNE GN VTUNE VDD sky130_fd_pr__pfet_01v8 W=150 L=0.15 nf=75 ad=22.04 as=
 * tank node, whose own capacitance hides the bottom plate's parasitic.
 XCCP GP TANKP sky130_fd_pr__cap_mim_m3_1 W=33.8 L=33.8
 XCCN GN TANKN sky130_fd_pr__cap_mim_m3_1 W=33.8 L=33.8
-* Gate capacitors to VSS: 11 x 11 um cap_mim_m3_1, 0.25 pF. Without them (benches/varactor.spice, tt)
-* the gate node is 3.91 pF, the swing 0.52 pF and the acnqsmod Q 27; with them 4.16 pF, 0.47 pF, 31.
-XCGP GP VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XCGN GN VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+* No gate capacitor to VSS. The first cut had an 11 x 11 um MIM (0.25 pF) from each gate node to VSS to
+* lift the node to 4.16 pF (R8's 4 pF). The drawn rows' gate bars and feed put 1.28 pF a side on the gate
+* node (598 fF to VDD, 354 fF to VTUNE, 292 fF to the tank; signoff extract of the core), so the node is
+* 5.2 pF at the depletion end without it, and the MIM went with the fixed MIM of the bank to bring the
+* band back to its frequency plan on the extracted core (docs/design-notes.md, layout note 2).
 * Gate bias resistors: res_high_po W = 0.35 um, L = 2005 um: 325 Ohm/sq x (L + 0.247)/0.326 plus a
 * 0.72 kOhm head, 2.0 MOhm (1.70 MOhm at res low, then +4% at 105 C): >= 1.5 MOhm at every corner
 * (R8). Corner frequency 1/(2 pi R Cgate) about 19 kHz, so at 1 MHz offset the gate node shunts the
