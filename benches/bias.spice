@@ -6,7 +6,8 @@ Giltune bias bench: tail current against trim, enable time, the reference with E
 * block has a supply source of its own (VSUP), the gates another (VDDC), so that ibias_ma is the block's
 * own current. Every figure is checked before it is printed; a failed check prints 'error:', which
 * fails the run, and no stale value is printed.
-*   viref_off_v        V(IREF) at the DC point with EN low (R13: a diode voltage, 0.3 to 1.3 V)
+*   viref_off_v        V(IREF) at the DC point with EN low (R13: a diode voltage, 0.3 to 1.3 V,
+*                      judged by the row reference_diode; printed whatever its value)
 *   tail_t0_ma, tail_t4_ma, tail_t7_ma   replica tail current at trim 0, 4, 7 with EN high (DC points)
 *   tail_err_pct       the worst |I / (0.45 mA x (6 + code)) - 1| of the three, in % (budget 10 %)
 *   ten_ns             EN's 50 % point (5.05 ns: EN rises at 5 ns in 100 ps, DC point with EN low) to the
@@ -49,11 +50,13 @@ reset
 op
 let viref = v(iref)
 let toff = -i(vdt) * 1e3
+* R13: printed whatever it is, so that the binding row reference_diode (0.3 to 1.3 V) judges it: a
+* reference parked far from a diode voltage fails that row with its value, and nothing else is
+* measured from such a point (the other rows of this bench are then not measured).
+echo "viref_off_v = $&viref"
 if (viref < 0.3) | (viref > 1.3)
-  echo "error: V(IREF) = $&viref V with EN low is not a diode voltage (R13)"
-  set bad = 1
-else
-  echo "viref_off_v = $&viref"
+  echo "V(IREF) = $&viref V with EN low is not a diode voltage (R13): nothing else is measured"
+  quit
 end
 if abs(toff) > 0.01
   echo "error: tail current $&toff mA with EN low"

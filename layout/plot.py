@@ -13,7 +13,7 @@ import klayout.lay as lay
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 
-def main(gds, png, width=900, height=900):
+def main(gds, png, width=700, height=700):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

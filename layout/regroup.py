@@ -6,17 +6,19 @@
 Magic reads a multi-finger MOS back finger by finger: the core's 40 varactor rows come back as 3000
 devices of one 2 um finger each. The kit gives every MOS instance its own fixed body network
 (rbodymod = 1, about 50 Ohm), so 3000 instances show a fraction of the junction loss that the drawn
-rows have, and simulate 50 times slower (review finding L4). Every drawn row is one schematic
-instance (layout/core.py draws one row a schematic instance, with its finger count), so this script
-puts the fingers back together: fingers with the same model, length, gate, bulk and source/drain nets
-are one group of parallel devices; a group is split into the schematic's instances on those nets, each
-with its own finger count, W the sum of its fingers' and the junction areas and perimeters summed
-(the fingers of a group are alike and in parallel, so which finger joins which instance changes
-nothing). A group with no schematic instance must be a shorted dummy (source on drain) and is kept
-finger by finger. Resistors, capacitors and the extracted wiring capacitance are kept as they are.
-A group whose finger count differs from the schematic's stops the script (the layout is then not
-the schematic's grouping). The output is the netlist that the sign-off configuration simulates
-(signoff/giltune.toml, the core's `extracted`); signoff checks it against the schematic.
+rows have, and simulate 3 to 4 times slower (review finding L4). Each drawn row is one schematic
+instance (the block scripts under layout/ draw one row a schematic instance, with its finger count),
+so this script puts the fingers back together. Fingers with the same model, length, finger width and
+four nets are one group of parallel devices. The extraction names inner nets by position, so a group
+is matched to the schematic's instances on the same port nets with the same finger count (groups alike
+in every way, such as the varactor's two sides or the bank's seven switches, are interchangeable;
+one whose inner nets kept the schematic's names is matched by them). The group is split into those
+instances, each with its own finger count, W the sum of its fingers' and the junction areas and
+perimeters summed (the fingers of a group are alike and in parallel, so which finger joins which
+instance changes nothing). Resistors, capacitors and the extracted wiring capacitance are kept as they
+are. A group that matches no schematic instance, or an instance left without fingers, stops the script:
+the layout is then not the schematic's grouping. The output is the netlist that signoff/giltune.toml
+simulates for the core (its `extracted`); signoff checks it against the schematic.
 """
 import os
 import re

@@ -143,3 +143,83 @@ First whole run (signoff run signoff/giltune.toml, all corners at VDD 1.98 V): 2
    device sits in bin 29 in that mode. Fix: the deck names bin 29. When the tables were remade, the
    L = 0.15 um columns, which the varactor is sized from, stayed the same at tt, ss_hot and ss_cold and
    moved only in the last digit of a few quasi-static Q entries at ff_cold.
+7. **A dead tank read as a fast start (review finding L1).** With the pair starved the start-up
+   measurement took its "final amplitude" from the kick's 1 mV DC level and printed t90 = 0.004 ns.
+   Fix: benches/measure.py proves steady oscillation first (at least 20 rising zero crossings in the
+   last 20 ns, the last within 2 ns of the end, and a differential peak of at least 0.2 V); without it
+   t90 is printed as the run's span after EN (225 ns, a lower bound), so the row fails measured; t90 is
+   taken after the last time the envelope was below 10% of its final value. The planted fault
+   tests/faults/l1_weak_tail.patch (the TAILG diode 20 times wider: about 0.22 mA of tail) gives
+   t90 = 224.95 ns with a 1.0 mV peak (`signoff sim signoff/giltune.toml startup --corner tt` on a
+   patched copy); the clean design gives 12.05 ns there (schematic) and 12.28 ns (extracted core).
+
+## Layout (layout/, the drawn core)
+
+The core is drawn by layout/core.py from three block scripts (layout/pair.py, bank.py, varactor.py,
+each 250 um wide, mirror-symmetric about the tank's axis) on the primitives of layout/draw.py, and
+checked alone by `signoff run signoff/core.toml` (Magic and KLayout DRC, netgen LVS, extraction).
+
+1. **Magic reads every finger back as a device** (3345 MOS from 65 schematic instances; review finding
+   L4). The kit gives each instance its own body network, so 1500 varactor fingers a side show a
+   fraction of the drawn rows' junction loss, and the benches ran 3 to 4 times slower. Fix:
+   layout/regroup.py joins each drawn row's fingers into the schematic's instance (by model, length,
+   finger width, finger count and port nets); signoff checks the regrouped netlist against the
+   schematic before it simulates it. The comparison is in the table below.
+2. **The extracted wiring took the band 12% down.** Code 0's top fell from 2.875 to 2.528 GHz and code
+   7's bottom from 2.104 to 1.978 GHz (small-signal resonance, `signoff sim signoff/giltune.toml gm
+   --corner tt`): the core's extraction puts about 0.9 pF on each tank node (291 fF to the varactor gate
+   node, 137 fF to VSS, 86 fF to CS, 46 fF across), against the 100 fF placeholder, and 1.28 pF on each
+   varactor gate node (598 fF to VDD and 354 fF to VTUNE: the rows' gate bars and feed over the n-well),
+   which also narrows the varactor's swing. Cause: the plan's non-MIM budget (1.6 pF a side) held no
+   drawn wiring. Fix: the bank's fixed MIM (0.40 pF across) and the varactor's gate MIMs (0.25 pF a gate
+   node) removed; the gate node stays at 5.2 pF (R8: >= 4). Now 2.862 and 2.122 GHz small-signal, 2.894
+   and 2.142 GHz in oscillation (`signoff sim signoff/giltune.toml band --corner tt`), the frequency
+   plan's 2.82 and 2.12 GHz (R7); the tuning gain peaks at 339 MHz/V (tt).
+3. **Code 0's tuning swing is narrower** (170 MHz small-signal at tt, 191 MHz in the first cut): the
+   gate wiring is fixed capacitance beside the varactor. Not fixed here; the overlap row is the model's
+   (next issue), and the swing is still 1.3 times the code 0 to 1 spacing at tt (gm bench at tt).
+4. **Resistance that no simulation held** (review findings L2, L3), computed from the drawn geometry by
+   each block's resistances() and by layout/core.py (`python3 layout/core.py` prints them):
+   - the pair's gates, contacted at both ends: 12.4 Ohm a device (poly 9.4, bar contacts 2.1, metal
+     0.8). The kit's MOS model has none; the benches carry it as a DC-blocked 1.99 kOhm shunt a tank
+     node (omega^2 Cgg^2 Rg at 2.9 GHz with 0.35 pF, the most it can be in the band);
+   - the tank's series path a side (met5 trunks and via4 to each block's pad, the blocks' straps, MIM
+     plates, the varactor's gate feed and poly, 0.075 Ohm, and the bank switch's diffusion contacts,
+     1.0 Ohm a unit a side, 185 Ohm a licon: in no device model): 0.118 Ohm a coil lead at 27 C,
+     loss-equivalent at code 7, VTUNE 1.6 V (each branch's share of the tank current squared times its
+     path), with tc1 2.1e-3 /C. It replaces the 0.3 Ohm placeholder (benches/core_wires.spice).
+5. **The bank's own budgets on the drawn unit, by arithmetic** (not simulated: benches/bank.spice
+   drives the schematic bank alone): the switch contacts (item 4) bring the on-state Q at ss_hot from
+   about 48 to about 36 against the plan's 40, and the 29.7 fF between a unit's A and B strips brings
+   off/on from 0.16 to about 0.25 against 0.2. Both show in the whole VCO's gm and band benches on the
+   extracted core, which carry them; written under the pending row plan_budgets.
+6. **signoff's LVS keeps shorted dummies** (a device whose source and drain are one net but whose gate
+   is not): the pair's four dummy fingers (gate on VSS, both strips on CS) are listed in ip/pair.spice
+   as XMD. `signoff help drawn` says shorted dummies are dropped; these are not.
+7. **`signoff extract` refuses a configuration whose `extracted` file does not exist yet**, so the
+   regrouped netlist could not be made from signoff/giltune.toml. Fix: `make layout` extracts through
+   signoff/core.toml (which simulates Magic's netlist as it is) and regroups from that.
+8. **Magic exited with -11 ("Loading DRC CIF style")** in 3 of about 15 DRC runs of the bank block
+   alone; each rerun of the same GDS passed. The core's DRC passed in each of its runs here.
+
+Schematic against extracted (review finding L4), band codes 0 and 7 at both tuning ends, tt, tail off:
+the biased tank's small-signal resonance and the whole tank's loss (coil, core, buffer gates, wires),
+from `signoff sim signoff/giltune.toml gm --corner tt --samples 0` (with `--schematic` for the
+schematic), each on a copy whose benches/core_wires.spice held the named placeholders. C is the
+capacitance outside the coil a side, 2/(w0^2 x 2.0 nH) (the coil's L_eff is 1.97 to 2.03 nH there).
+
+| netlist | code 0, 0.2 V | code 0, 1.6 V | code 7, 0.2 V | code 7, 1.6 V | least gm ratio |
+|---|---|---|---|---|---|
+| first-cut schematic (fixed and gate MIMs), 100 fF, 0.3 Ohm | 2.875 GHz, 3.06 pF, 2.85 mS | 2.684, 3.52, 3.03 | 2.194, 5.26, 4.16 | 2.104, 5.72, 4.30 | 3.29 |
+| schematic as now, 100 fF, 0.3 Ohm | 3.376 GHz, 2.22 pF, 2.37 mS | 3.054, 2.72, 2.57 | 2.399, 4.40, 3.83 | 2.272, 4.91, 3.98 | 3.55 |
+| extracted, regrouped, 0.3 Ohm | 2.859 GHz, 3.10 pF, 2.86 mS | 2.690, 3.50, 3.03 | 2.201, 5.23, 4.21 | 2.119, 5.64, 4.33 | 3.27 |
+| extracted, regrouped, the computed resistances (the benches) | 2.862 GHz, 3.09 pF, 2.85 mS | 2.692, 3.49, 2.97 | 2.204, 5.22, 3.99 | 2.122, 5.62, 4.07 | 3.48 |
+
+The loss rises on extraction (3.98 to 4.33 mS at code 7, 1.6 V, at the same placeholders): the wiring
+adds capacitance at lossy nodes and nothing falls, so no lower loss needed explaining for the regrouped
+netlist. With the computed series resistance (0.118 Ohm a lead against 0.3) it is 4.07 mS. Magic's own
+finger-by-finger netlist (the same run with it in place of the regrouped one, 0.3 Ohm) does show a fall:
+2.760 against 2.863 mS at code 0, VTUNE 0.2 V (3.6%), where the varactor sits in depletion and its
+junction loss counts most; at code 7, 1.6 V the two agree (4.324 against 4.331 mS). That fall is the
+kit's fixed body network per instance (3000 instances instead of 40), not the drawn layout, and the
+benches do not take it.
