@@ -8,7 +8,6 @@ bench's figures as `name = value`. A run that is missing, a waveform that does n
 figure that cannot be computed stops the script with an error, so that the run fails: nothing is
 printed for it, and no old value stands.
 """
-import glob
 import math
 from collections import deque
 import os

@@ -39,7 +39,8 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from draw import CUT, label, mim, mos, rect, res_hpo, snap, tap, via_stack  # noqa: E402
+from draw import cutsxy, label, mim, mos, rect, res_hpo, tap, via_stack  # noqa: E402
+from draw import ncuts as ncut  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
 OUT = os.path.join(ROOT, "build", "gds", "bank.gds")
@@ -121,22 +122,6 @@ def dg_x0(g):
 
 
 # ---------------------------------------------------------------- primitives of this block
-def cutsxy(c, cut, x0, y0, x1, y1, mxm, mym):
-    """draw.cutsxy with the array's origin snapped to the 5 nm grid before stepping: draw.cutsxy
-    snaps every cut on its own, so two cuts of an off-grid array can end 5 nm under the spacing."""
-    s, sp = CUT[cut]
-    x0, y0, x1, y1 = x0 + mxm, y0 + mym, x1 - mxm, y1 - mym
-    nx = max(1, int((x1 - x0 + sp + 1e-9) // (s + sp)))
-    ny = max(1, int((y1 - y0 + sp + 1e-9) // (s + sp)))
-    ox = snap(x0 + (x1 - x0 - (nx * s + (nx - 1) * sp)) / 2)
-    oy = snap(y0 + (y1 - y0 - (ny * s + (ny - 1) * sp)) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            x, y = round(ox + i * (s + sp), 4), round(oy + j * (s + sp), 4)
-            rect(c, cut, x, y, x + s, y + s)
-    return nx * ny
-
-
 def head_m1(x, hy):
     """met1 of a res_high_po head (draw.res_hpo): (x0, y0, x1, y1)."""
     return (x + 0.05, hy + 0.03, x + 0.30, hy + 2.135)
@@ -377,15 +362,6 @@ TC = {"li": 6.045e-4, "m1": 3.424e-3, "m2": 3.424e-3, "m3": 3.424e-3, "m4": 3.42
       "licon_nd": 2.254e-4, "mcon": 1.067e-3, "via1": 1.081e-3, "via2": 2.366e-3, "via3": 2.366e-3,
       "mimcc": 2.366e-3}
 GRID = 0.2
-
-
-def ncut(cut, x0, y0, x1, y1, mxm, mym):
-    """Cut count that draw.cutsxy puts in a box."""
-    s, sp = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2": (0.2, 0.2),
-             "via3": (0.2, 0.2)}[cut]
-    nx = max(1, int((x1 - x0 - 2 * mxm + sp + 1e-9) // (s + sp)))
-    ny = max(1, int((y1 - y0 - 2 * mym + sp + 1e-9) // (s + sp)))
-    return nx * ny
 
 
 class Grid:

@@ -145,7 +145,6 @@ def write_wires(wires, placed):
     lines = []
     for net, side, other in (("TANKP", "p", "n"), ("TANKN", "n", "p")):
         trunk = {b: 1 / sum(1 / r for r in rs) for b, rs in wires[net].items()}
-        t_tc = (TC["m5"], )
         v, b, pr = res["varactor"], res["bank"], res["pair"]
         u = "A" if net == "TANKP" else "B"
         xc = "XCA" if net == "TANKP" else "XCB"

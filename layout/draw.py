@@ -37,21 +37,6 @@ def label(c, lay, text, x, y):
     c.add(gdstk.Label(text, (x, y), layer=l, texttype=d))
 
 
-def cuts(c, cut, x0, y0, x1, y1, margin=0.0):
-    """Fill the box (less margin) with as many cuts as fit, centred."""
-    s, sp = CUT[cut]
-    x0, y0, x1, y1 = x0 + margin, y0 + margin, x1 - margin, y1 - margin
-    nx = max(1, int((x1 - x0 + sp + 1e-9) // (s + sp)))
-    ny = max(1, int((y1 - y0 + sp + 1e-9) // (s + sp)))
-    ox = x0 + (x1 - x0 - (nx * s + (nx - 1) * sp)) / 2
-    oy = y0 + (y1 - y0 - (ny * s + (ny - 1) * sp)) / 2
-    for i in range(nx):
-        for j in range(ny):
-            x, y = ox + i * (s + sp), oy + j * (s + sp)
-            rect(c, cut, snap(x), snap(y), snap(x) + s, snap(y) + s)
-    return nx * ny
-
-
 def snap(v, g=0.005):
     return round(round(v / g) * g, 4)
 
@@ -66,18 +51,37 @@ def via_stack(c, lo, hi, x0, y0, x1, y1):
         cuts(c, cut, x0, y0, x1, y1, margin=max(ENC[cut]))
 
 
-def cutsxy(c, cut, x0, y0, x1, y1, mx, my):
+def cut_grid(cut, x0, y0, x1, y1, mx, my):
+    """The array of cuts that fits the box less its margins mx, my: (nx, ny, x, y of the first cut),
+    centred, the origin on the 5 nm grid (so that every cut keeps the exact pitch)."""
     s, sp = CUT[cut]
     x0, y0, x1, y1 = x0 + mx, y0 + my, x1 - mx, y1 - my
     nx = max(1, int((x1 - x0 + sp + 1e-9) // (s + sp)))
     ny = max(1, int((y1 - y0 + sp + 1e-9) // (s + sp)))
-    ox = x0 + (x1 - x0 - (nx * s + (nx - 1) * sp)) / 2
-    oy = y0 + (y1 - y0 - (ny * s + (ny - 1) * sp)) / 2
+    return (nx, ny, snap(x0 + (x1 - x0 - (nx * s + (nx - 1) * sp)) / 2),
+            snap(y0 + (y1 - y0 - (ny * s + (ny - 1) * sp)) / 2))
+
+
+def ncuts(cut, x0, y0, x1, y1, mx, my):
+    """How many cuts cutsxy puts in the box."""
+    nx, ny, _, _ = cut_grid(cut, x0, y0, x1, y1, mx, my)
+    return nx * ny
+
+
+def cutsxy(c, cut, x0, y0, x1, y1, mx, my):
+    """Fill the box, less margins mx and my, with cuts; returns how many."""
+    s, sp = CUT[cut]
+    nx, ny, ox, oy = cut_grid(cut, x0, y0, x1, y1, mx, my)
     for i in range(nx):
         for j in range(ny):
-            x, y = snap(ox + i * (s + sp)), snap(oy + j * (s + sp))
+            x, y = round(ox + i * (s + sp), 4), round(oy + j * (s + sp), 4)
             rect(c, cut, x, y, x + s, y + s)
     return nx * ny
+
+
+def cuts(c, cut, x0, y0, x1, y1, margin=0.0):
+    """Fill the box, less the same margin on every side, with cuts; returns how many."""
+    return cutsxy(c, cut, x0, y0, x1, y1, margin, margin)
 
 
 SD = 0.33   # source/drain strip: licon 0.17 + 0.08 to each gate

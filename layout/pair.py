@@ -30,7 +30,7 @@ import gdstk
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from draw import GAP, SD, CUT, ENC, cutsxy, label, mim, mos, rect, tap, via_stack  # noqa: E402
+from draw import GAP, SD, CUT, cutsxy, label, mim, mos, rect, tap, via_stack  # noqa: E402
 
 # ---------------------------------------------------------------- geometry (um)
 XA = 125.0                 # the tank's axis of symmetry

@@ -34,7 +34,8 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw as dr  # noqa: E402
-from draw import SD, mim, mos, rect, res_hpo, tap, tap_ring, via_stack  # noqa: E402
+from draw import SD, mim, mos, ncuts, rect, res_hpo, tap, tap_ring, via_stack  # noqa: E402
+from draw import cutsxy as cuts  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds", "varactor.gds")
@@ -101,20 +102,6 @@ TC = {"poly": 8.916e-4, "licon_poly": 1.249e-3, "li": 6.045e-4, "mcon": 1.067e-3
 
 def r3(v):
     return round(v, 3)
-
-
-def ncuts(cut, x0, y0, x1, y1, mx, my):
-    """Number of cuts that dr.cutsxy puts in the box (same arithmetic)."""
-    s, sp = dr.CUT[cut]
-    x0, y0, x1, y1 = x0 + mx, y0 + my, x1 - mx, y1 - my
-    nx = max(1, int((x1 - x0 + sp + 1e-9) // (s + sp)))
-    ny = max(1, int((y1 - y0 + sp + 1e-9) // (s + sp)))
-    return nx * ny
-
-
-def cuts(c, cut, x0, y0, x1, y1, mx, my):
-    dr.cutsxy(c, cut, x0, y0, x1, y1, mx, my)
-    return ncuts(cut, x0, y0, x1, y1, mx, my)
 
 
 # ---------------------------------------------------------------------------------------------
