@@ -207,8 +207,7 @@ def unit(c, k):
         v0, v1 = max(m4[0], M3_X[0]), min(m4[1], M3_X[1])
         cutsxy(c, "via3", v0, b + max(m4[2], m3y[0]), v1, b + min(m4[3], m3y[1]), 0.1, 0.1)
 
-    # met4 across the gap between a top plate and the switch, 6.9 um high (XU0's up to 0.44 under
-    # the fixed capacitor's lower band); the mirror image for B
+    # met4 across the gap between a top plate and the switch, 6.9 um high; the mirror image for B
     rect(c, "m4", GAP4[0], b + GAP4[2], GAP4[1], b + GAP4[3])
     rect(c, "m4", mx(GAP4[1]), b + GAP4[2], mx(GAP4[0]), b + GAP4[3])
 
@@ -264,7 +263,7 @@ def unit(c, k):
     cutsxy(c, "via2", SWB_BUS, b + Y_SWD2[0], SWB_BUS + 0.5, b + Y_SWD2[1], 0.1, 0.1)
 
 
-# ---------------------------------------------------------------- fixed capacitor halves
+# ---------------------------------------------------------------- dividers
 def dividers(c):
     """XRTk (2 x 29 um) and XRDk (20 x 100.25 um) of bit k in group g = k, left to right; both
     resistors have their terminals at the top. SWk leaves on met3 to its pad, SWDk on met2 upwards."""

@@ -66,14 +66,11 @@ GPS_X1 = 120.2               # end of the met4 gate strips (0.3 to the VDD colle
 VDDC = (120.5, 122.7)        # VDD collector (met4) a half
 VTC = (123.6, 126.4)         # VTUNE collector (met4) on the axis
 
-# MIMs (cap_mim_m3_1): coupling 33.8 x 33.8 centred on the rows, gate MIM 11 x 11 below it.
-CC_W, CG_W = 33.8, 11.0
+# The coupling MIM (cap_mim_m3_1): 33.8 x 33.8 centred on the rows.
+CC_W = 33.8
 XC = 48.4                        # capm 1.5 um from the bus's met3 (capm.11, 1.34)
 YC = round((YB + YT) / 2 - CC_W / 2, 3)
-XG = round(XC + CC_W - CG_W, 3)   # right-aligned with the coupling MIM, next to the bus
-YG = round(YC - 1.6 - CG_W, 3)   # capm to capm 1.6: Magic's 1.34 of unrelated met3 (capm.11)
 PAD_X = (44.5, 48.0)             # TANKP pad (met4) on the bottom plate's extension, 0.5 from the top plate
-VSS_STRIP = (74.0, 79.0)         # gate MIM bottom plate down to the VSS band
 PTAP_STRIPS = ((29.0, 29.6), (65.0, 65.6))   # beside the resistor; under the coupling MIM's middle
 
 # Bias resistor: 25 segments of 80.2 um (2005 um), W 0.35, at 1 um pitch in one rpm region.
@@ -81,7 +78,7 @@ NSEG, RL, RX0, RPITCH, RY = 25, 80.2, 2.46, 1.0, 1.6
 RW = 0.35
 
 # Bands along the bottom and top edges; ring and cell height.
-BOT = (1.2, 3.0)                 # VDD band (met4, full width), VSS band (met3, between the gate MIMs)
+BOT = (1.2, 3.0)                 # VDD band (met4, full width)
 GPR = (1.9, 2.4)                 # gate to bias-resistor route (met2)
 VBV_Y = (round(YT + 0.6, 3), round(YT + 1.2, 3))    # VBV band (met2)
 VTB_Y = (round(YT + 0.6, 3), round(YT + 2.4, 3))    # VTUNE band (met3)
