@@ -78,6 +78,7 @@ XRD2 SWD2 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=2005
 * point for code 0 at VTUNE 0.2 V. The drawn core's wiring adds about 0.9 pF a tank node and the
 * varactor's gate wiring 1.3 pF a gate node (signoff extract of the core), which took the top of code 0
 * from 2.875 to 2.528 GHz at tt (gm bench, small-signal resonance). With the fixed MIM and the
-* varactor's gate MIMs removed it is 2.839 GHz and code 7's bottom 2.113 GHz (signoff sim gm at tt,
-* extracted core), the frequency plan's 2.82 and 2.12 GHz (R7) (docs/design-notes.md, layout note 2).
+* varactor's gate MIMs removed it is 2.862 GHz and code 7's bottom 2.122 GHz (signoff sim gm at tt,
+* extracted core; 2.894 and 2.142 GHz in oscillation, signoff sim band at tt) against the frequency
+* plan's 2.82 and 2.12 GHz (R7) (docs/design-notes.md, layout note 2).
 .ends bank
