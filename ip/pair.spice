@@ -9,6 +9,11 @@
 * junction areas by the kit's finger convention. One instance a device: the kit gives each instance a
 * fixed body network (rbodymod = 1), so splitting a device into more instances would lower its junction
 * loss in simulation only.
+* Gate resistance (review finding L2): the kit's model has none. Drawn as a cross-quad (layout/pair.py),
+* each finger's gate contacted at both ends: 48.2 Ohm/sq x 8/(12 x 0.15) = 214 Ohm a finger distributed
+* plus 48 Ohm of necks, 28 in parallel 9.4 Ohm, with the bars' contacts 2.1 Ohm and metal 0.8 Ohm: 12.4
+* Ohm a device (one end only it would be about 33 Ohm). The benches carry its loss as a shunt a tank node
+* (benches/core_wires.spice, from layout/core.py).
 XM1 TANKP TANKN CS VSS sky130_fd_pr__nfet_01v8 W=224 L=0.15 nf=28 ad=32.48 as=34.8 pd=232.12 ps=248.7
 XM2 TANKN TANKP CS VSS sky130_fd_pr__nfet_01v8 W=224 L=0.15 nf=28 ad=32.48 as=34.8 pd=232.12 ps=248.7
 * The layout's dummy fingers (layout/pair.py): one at each end of each of the pair's two diffusion rows,

@@ -38,7 +38,10 @@
 * Varactors: per side 20 rows of 75 fingers of 2 um at L = 0.15 (W = 3000 um): Cv 1.57 pF at VTUNE
 * 0.2 V, 4.03 pF at 1.6 V (tt, 0.522 and 1.344 fF/um). Minimum L for the least channel resistance (Q
 * above); 2 um fingers with the gate contacted at both ends keep poly resistance (about 50 Ohm a finger
-* at 48 Ohm/sq) out of the Q, since the kit's model has no gate resistance (rgatemod = 0). One instance
+* at 48 Ohm/sq) out of the Q, since the kit's model has no gate resistance (rgatemod = 0): as drawn
+* (layout/varactor.py), 0.075 Ohm a side for the 1500 fingers and their bars' contacts, and 0.056 Ohm
+* of gate feed from the coupling MIM, in series with about 4 pF (L2; the benches carry them in the
+* tank's series resistance, benches/core_wires.spice). One instance
 * a row: the kit's body network (rbodymod = 1) puts 50 Ohm between channel and n-well tap whatever the
 * instance's size, which for a 75-finger row (about 45 um long) with n-well taps along both sides is
 * more than the well gives (1.7 kOhm/sq, 1.5 um to the taps on either side over 45 um: 28 Ohm); one
