@@ -70,7 +70,7 @@ def main():
         x0, y0, x1, y1 = bbox(cell)
         dy = y - y0
         core.add(gdstk.Reference(cell, (0, dy)))
-        placed.append((name, mod, cell, dy, (x0, y0 + dy, x1, y1 + dy)))
+        placed.append((name, mod, cell, dy))
         y = y1 + dy + GAP
     top = y - GAP
     core.flatten()
@@ -92,15 +92,13 @@ def main():
     for net in ("TANKP", "TANKN"):
         tx0, tx1 = TRUNK_X[net]
         m5 = [gdstk.rectangle((tx0, 0), (tx1, top))]
-        cuts = 0
         paths = {}
-        for name, mod, cell, dy, _ in placed:
+        for name, mod, cell, dy in placed:
             for p in labelled_pads(cell, net):
                 (px0, py0), (px1, py1) = p.bounding_box()
                 py0, py1 = py0 + dy, py1 + dy
                 m5.append(gdstk.rectangle((min(px0, tx0), py0), (max(px1, tx1), py1)))
                 n = draw.cutsxy(core, "via4", px0, py0, px1, py1, 0.31, 0.31)
-                cuts += n
                 # Path from the trunk's middle (the port) to this pad: trunk length, then the finger.
                 length = abs((py0 + py1) / 2 - top / 2)
                 finger = max(0.0, (tx0 - px1) if px1 < tx0 else (px0 - tx1))
