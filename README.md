@@ -43,7 +43,8 @@ route outside the core:
   corners, 30 fixed-seed mismatch samples at ss_hot for the gm margin, and the three planted faults,
   all caught. The tt column is that run's tt value, the worst column the worst value of each row and the
   corner that gave it, the margin that worst value's distance from the limit. Verdict **SIGNOFF OPEN**
-  (everything that fails is on `signoff/pending`); wall time 19 min 58 s.
+  (everything that fails is on `signoff/pending`); 10 min 52 s (the rows 361 s, the faults 291 s) in
+  the CI run, `.ci/run` from a clean clone with an empty HOME, which took 12 min 15 s in all.
 
 | row | limit | tt | worst (corner) | margin | status |
 |---|---|---|---|---|---|
