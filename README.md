@@ -127,4 +127,4 @@ tt` runs one bench at one corner.
 | `layout/` | the core's layout in gdstk: `core.py` (assembly, tank trunks, the resistance the extraction drops), `pair.py`, `bank.py`, `varactor.py` (one block each, with its drawn-geometry resistances), `draw.py` (the shapes they are drawn from), `regroup.py` (the extraction regrouped into the drawn rows), `plot.py` (the layout's PNG) |
 | `docs/` | `design-notes.md` (each design failure, its cause and fix; the schematic-against-extracted table), `review.md` (the reviews' findings, R1 to R14 and L1 to L9, and the runs that show their fixes), `plots/` |
 | `docs/review-cases.md` | the second review's cases (issue 4) and what was run for each |
-| `tests/` | pytest: the coil fit; `tests/faults/`: planted faults (deliberate test bugs) that the sign-off run applies to a copy |
+| `tests/` | pytest: the coil fit and the extraction's regrouping; `tests/faults/`: planted faults (deliberate test bugs) that the sign-off run applies to a copy |
