@@ -190,8 +190,9 @@ def bench_startup():
         figs[f"viref_off_v{vt}_v"] = viref
         figs[f"vtailg_off_v{vt}_v"] = vtail
         # R13: with EN low the 20 uA reference must sit at a diode voltage, not parked at volts or ground.
-        # viref_off_v is judged by the binding row reference_diode (0.3 to 1.3 V); a start-up from such a
-        # point means nothing, so t90 is then not printed at all and the startup row fails unmeasured.
+        # The binding row reference_diode judges the bias bench's own figure of it; here a start-up from
+        # such a point means nothing, so t90 is then not printed at all and the startup row fails
+        # unmeasured.
         figs["viref_off_v"] = viref
         if not 0.3 < viref < 1.3:
             print(f"measure.py: V(IREF) = {viref:.3f} V with EN low is not a diode voltage (R13); "

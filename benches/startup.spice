@@ -5,7 +5,8 @@ Giltune start-up bench: EN to 90% of final amplitude, a 1 mV tank imbalance the 
 * trim 4. t90 is taken from EN's 50% point to the first time |V(TANKP) - V(TANKN)| reaches 90% of its
 * mean peak over the last 20 ns, which must be settled (benches/measure.py startup). V(IREF) and
 * V(TAILG) at the EN-low point are printed; unless V(IREF) is a diode voltage (R13) no start-up figure
-* is taken, so that the startup row fails unmeasured and the binding row reference_diode fails on it.
+* is taken, so that the startup row fails unmeasured (the binding row reference_diode judges the bias
+* bench's figure of V(IREF)).
 .param band=7 trim=4 vtune=0.2 en0=0 ten=5n vkick=1m ikick=0 vsup={vdd}
 .include fixture.spice
 .control

@@ -20,7 +20,7 @@ the second review (issue 4) are in `docs/review-cases.md`.
 | R10 | each R-L branch of the coil carries tc1 as a unit, main inductance compensated, shunt loss as series R-C; Q at -40 and 105 C against 12/(1 + 0.003 dT) | coil bench at 27, -40 and 105 C | sim coil at tt: Q 14.98 at -40 C (0.28% from 15.02), 9.70 at 105 C (0.22% from 9.72) |
 | R11 | C-V step between VTUNE 0.5 and 1.3 V at every corner, both ends saturated; overlap designed >= 40% at tt; phase noise on a 0.05 V grid | varactor bench step_v and end_slope_pct; band bench tuning curves; model bench (issue 3) | sim varactor (VBV 0.28 V): step at 0.91 V (ss_hot), 1.12 V (ff_cold), 1.17 V (ss_cold); end slopes at most 6.9% of the steepest; overlap and phase noise not built yet (model) |
 | R12 | peakv runs codes 0 and 7 at VTUNE 0.2 and 1.6 V and at VTUNE = VDD, at trim 7, and prints the worst device and terminal pair | peakv bench at every corner, VDD 1.98 V (reported row peak_voltage) | signoff run on the extracted core: 2.010 V (ss_cold), a static ctrl output (XPB2) at VDD with the ripple that the drawn bank couples back (1.9802 V on the schematic after three recorded attempts); on the pending list |
-| R13 | the 20 uA diode stays connected whatever EN; EN_OFF grounds only TAILG and BUFB | startup bench prints V(IREF) and V(TAILG) at the EN-low point, takes no start-up figure unless V(IREF) is a diode voltage, and the binding row reference_diode (0.3 to 1.3 V) judges it; planted fault tests/faults/r13_reference_switch.patch (a series switch in the reference) must fail that row; bias bench viref_off_v | signoff run: V(IREF) with EN low 0.76 to 0.81 V over the five corners (bias bench; the startup bench prints it too), V(TAILG) below 0.1 mV; the fault caught (IREF parked at 50.2 V) |
+| R13 | the 20 uA diode stays connected whatever EN; EN_OFF grounds only TAILG and BUFB | bias bench viref_off_v at the EN-low DC point, judged by the binding row reference_diode (0.3 to 1.3 V); the startup bench prints V(IREF) and V(TAILG) there too and takes no start-up figure unless V(IREF) is a diode voltage; planted fault tests/faults/r13_reference_switch.patch (a series switch in the reference) must fail that row | signoff run: V(IREF) with EN low 0.76 to 0.81 V over the five corners (bias bench; the startup bench prints it too), V(TAILG) below 0.1 mV; the fault caught (IREF parked at 50.2 V) |
 | R14 | corners: ss_hot res low cap high; ff_cold res high cap low; the others as before | every row at the five corners | signoff run: every transistor row measured at all five corners on the extracted core (the coil rows at tt, as the limits state) |
 
 The review of the first landing (`../shared/design-review.md`, L1 to L9): "signoff run" here is
