@@ -298,8 +298,15 @@ def bench_power():
     i = vec(raw, "i(vsup)")
     v = vec(raw, "vdd")
     sel = (t >= t0) & (t <= t1)
-    p = -np.trapezoid(v[sel] * i[sel], t[sel]) / (t[sel][-1] - t[sel][0])
-    return {"p_mw": p * 1e3, "f_ghz": f / 1e9, "i_ma": p / v[sel].mean() * 1e3}
+    span = t[sel][-1] - t[sel][0]
+    p = -np.trapezoid(v[sel] * i[sel], t[sel]) / span
+    # The core's current enters through the coil's centre tap (VCT, from VDD into the tap); the rest of
+    # VSUP's current is the IP's VDD pin (buffer, bias, ctrl).
+    p_core = np.trapezoid(v[sel] * vec(raw, "i(vct)")[sel], t[sel]) / span
+    if not 0 < p_core < p:
+        raise Missing(f"the core's power {p_core * 1e3:.3f} mW is not a part of the whole {p * 1e3:.3f} mW")
+    return {"p_mw": p * 1e3, "f_ghz": f / 1e9, "i_ma": p / v[sel].mean() * 1e3,
+            "p_core_mw": p_core * 1e3, "p_pin_mw": (p - p_core) * 1e3}
 
 
 def bench_pushing():
@@ -364,10 +371,23 @@ def flatten(path):
     return devices
 
 
+# Device classes of the peak-voltage table (datasheet), by instance path.
+CLASSES = (("xdut.xcore.xpair_xmt", "tail"), ("xdut.xcore.xpair", "pair"), ("xdut.xcore.xvar", "varactor"),
+           ("xdut.xcore.xbank", "bank"), ("xdut.xbuf.", "buffer"), ("xdut.xbias.", "bias"), ("xdut.xctrl.", "ctrl"))
+
+
+def device_class(name):
+    for prefix, cls in CLASSES:
+        if name.startswith(prefix):
+            return cls
+    raise Missing(f"device {name} is in no class of the peak-voltage table")
+
+
 def bench_peakv():
     devices = [d for d in flatten(os.path.join(RUN, "run.sp")) if d[0].startswith("xdut.")]
     if not devices:
         raise Missing("no MOS of the IP found in the deck")
+    by_class = {cls: (0.0, None) for _, cls in CLASSES}
     best = (0.0, None)
     inrange = 0.0
     vgb = (0.0, None)
@@ -385,6 +405,9 @@ def bench_peakv():
                 m = float(np.max(np.abs(x)))
                 if m > best[0]:
                     best = (m, f"{name} |V{pair}| at {cond}")
+                cls = device_class(name)
+                if m > by_class[cls][0]:
+                    by_class[cls] = (m, f"{name} |V{pair}| at {cond}")
                 if cond != "c7_vvdd":
                     inrange = max(inrange, m)
             m = float(np.max(np.abs(vg - vb)))
@@ -398,8 +421,15 @@ def bench_peakv():
     print(f"peakv: largest terminal voltage {best[0]:.3f} V: {best[1]}")
     print(f"peakv: largest gate-to-bulk {vgb[0]:.3f} V: {vgb[1]}")
     print(f"peakv: largest junction reverse bias {vj[0]:.3f} V: {vj[1]}")
-    # vmax_v covers the five conditions; vmax_tuning_v leaves out VTUNE = VDD, the input out of range.
-    return {"vmax_v": best[0], "vmax_tuning_v": inrange, "vgb_max_v": vgb[0], "vj_max_v": vj[0]}
+    for cls, (m, where) in by_class.items():
+        if where is None:
+            raise Missing(f"no device of class {cls} in the deck")
+        print(f"peakv: {cls}: {m:.3f} V: {where}")
+    # vmax_v covers the five conditions; vmax_tuning_v leaves out VTUNE = VDD, the input out of range;
+    # vmax_CLASS_v is each device class's largest |Vgs|, |Vgd| or |Vds| over the five conditions.
+    figs = {"vmax_v": best[0], "vmax_tuning_v": inrange, "vgb_max_v": vgb[0], "vj_max_v": vj[0]}
+    figs.update({f"vmax_{cls}_v": m for cls, (m, _) in by_class.items()})
+    return figs
 
 
 def main(argv):
