@@ -2,7 +2,7 @@ Giltune varactor bench: per-side C-V, Q and C-V step of the varactor pair alone,
 * The varactor block (ip/varactor.spice) alone, fed from ideal sources: the tank nodes at the corner's
 * vdd in DC (as the coil's centre tap holds them), driven in antiphase with AC 1 V each, so that the
 * current of VTP over 1 V is the per-side admittance (half circuit): C = Im(Y)/w, Q = Im(Y)/Re(Y).
-* VTUNE is swept from 0.2 to 1.6 V in 0.05 V steps; VBV at 0.28 V, the bias block's nominal at tt
+* VTUNE is swept from 0.2 to 1.6 V in 0.05 V steps; VBV at 0.18 V, the bias block's nominal at tt
 * (ip/bias.spice, XRV; a fixed voltage that moves about +-15% with the resistor corner).
 * Prints, per side and small-signal:
 *   c_min_pf, c_max_pf, swing_pf: C at 2.4 GHz over VTUNE 0.2 to 1.6 V;
@@ -20,7 +20,7 @@ Giltune varactor bench: per-side C-V, Q and C-V step of the varactor pair alone,
 .include ../ip/varactor.spice
 
 VDD vdd 0 {vdd}
-VBV vbv 0 0.28
+VBV vbv 0 0.18
 * Block under AC test
 VTP tp 0 dc {vdd} ac 1
 VTN tn 0 dc {vdd} ac 1 180

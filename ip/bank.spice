@@ -37,18 +37,21 @@ XS A G B VSS sky130_fd_pr__nfet_01v8 W=132 L=0.15 nf=33 ad=19.72 as=19.72 pd=145
 * under 1.98 V at VDD 1.98 V with the channel dipping 52 mV below VSS at 2 f0 (R12: 2.02 V with the gate
 * at VDD and no resistor, 1.99 V with the resistor alone; peakv at every corner). Static: no speed lost.
 XRG SW G VSS sky130_fd_pr__res_high_po W=0.35 L=20
-* Bias resistors (R2): res_high_po W = 0.35, L = 100 um: 325 Ohm/sq x (L + 0.247)/0.326 + 0.72 kOhm
-* = 101 kOhm (86 kOhm at res low), >= 50 kOhm; M is the differential virtual ground, so each node sees
-* one resistor, 10 uS. With the switch's junctions an off unit's Q is about 60 at 2.0 GHz (q_off,
-* ss_hot): 14 uS a side, an eighth of an on unit's loss. Body on VSS.
-XRA A M VSS sky130_fd_pr__res_high_po W=0.35 L=100
-XRB B M VSS sky130_fd_pr__res_high_po W=0.35 L=100
+* Bias resistors (R2): res_high_po W = 0.35, L = 60 um: 325 Ohm/sq x (L + 0.247)/0.326 + 0.72 kOhm
+* = 61 kOhm (52 kOhm at res low), >= 50 kOhm; M is the differential virtual ground, so each node sees
+* one resistor, 16 uS. They were 100 um (101 kOhm, 10 uS) until the band-step bench (review finding
+* L7) showed a band step's dip of the tank's peak to 0.190 V at ss_hot: a unit's switch nodes move
+* between VSS and VMID through them (R x 0.45 pF: 45 ns at 100 um, 27 ns at 60 um), and a unit is lossy
+* while they move (docs/design-notes.md, mode changes item 1). The extra 6 uS a node is about 1% of the
+* tank's loss at code 0, where all seven units are off. Body on VSS.
+XRA A M VSS sky130_fd_pr__res_high_po W=0.35 L=60
+XRB B M VSS sky130_fd_pr__res_high_po W=0.35 L=60
 * Second level (SWB): M goes to VSS through XPD when the unit is on (SW high, the static divided level,
 * so that XPD's gate too stays under 1.98 V while M dips a few mV) and to VMID through XCT
 * when it is off (SWB high), so A and B reach VSS or VMID through the resistors with no DC current in
 * either state (VMID loads nothing), and no pull-down junction sits on the RF nodes. Both are minimum
 * nfet_01v8 (W = 0.42, L = 0.15): they carry only the charge of the unit's nodes on a band change
-* (100 kOhm x 0.45 pF = 45 ns). Their junctions sit on M, the virtual ground. XCT passes VMID while VDD
+* (61 kOhm x 0.45 pF = 27 ns). Their junctions sit on M, the virtual ground. XCT passes VMID while VDD
 * - Vth(Vsb = 0.9 V) is above it, and by subthreshold the rest of the way, since nothing draws current
 * from M.
 XPD M SW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -131,7 +131,10 @@ XMOB BUFB EN_OFF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as
 * ---- VMID: one finger (11.25 uA, always on) into about 80 kOhm of res_high_po: 0.90 V at tt (a fixed
 *      level, about 0.06 V/V against VDD; res corners move it about +-15 %, temperature +0.05 %/C). Its
 *      source resistance is that 80 kOhm: each uA that the bank draws from VMID lowers it by 80 mV.
-*      0.8 pF of MIM holds it against RF coupled from the bank (tau 64 ns).
+*      0.8 pF of MIM holds it against RF coupled from the bank (tau 64 ns). A band step that turns bit 2
+*      off pulls VMID to near VSS for about 100 ns (its four units' switch nodes charge from it; review
+*      finding L7, band-step bench at ss_hot). A 21 pF hold capacitor and a higher VMID were tried and
+*      made the worst step's dip no better (docs/design-notes.md, mode changes item 1).
 XWSM SM VSS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPM AM PG SM VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMCM VMID VCP AM VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -142,11 +145,16 @@ XCM VMID VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XWSV SV VSS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPV AV PG SV VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMCV VBV VCP AV VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* VBV SETTING: VBV = I x R, I = 11.6 uA at tt (one finger). L = 50.1 um of W = 0.69 um is 24.1 kOhm:
-* VBV 0.28 V at tt (ip/varactor.spice allows 0.1 to 0.3 V; 0.28 V keeps the varactors' |Vgs| under
-* 1.98 V with VTUNE at VDD, R12; 0.2 V gave 2.04 V at ss_cold). Retune this line only:
-* R = VBV / 11.6 uA, L = (R - 410) x 0.689 / 325 - 0.247 um (410 Ohm of head); keep VBV below about
-* 1.0 V (the cascode's headroom at ss_cold). Res corners move VBV by about +-15 %.
-XRV VBV VSS VSS sky130_fd_pr__res_high_po W=0.69 L=50.1
+* VBV SETTING: VBV = I x R, I = 11.6 uA at tt (one finger). L = 31.8 um of W = 0.69 um is 15.6 kOhm:
+* VBV 0.181 V at tt (0.156 ss_hot_rclow, 0.191 ss_cold, 0.207 ff_cold: bias bench). It was 0.28 V
+* (L = 50.1) until the model bench showed the band overlap at 19.4% (ff_cold) and 19.5% (ss_cold)
+* against the specification's 20%: cold, the varactors' C-V step sits near VTUNE 1.2 V and the 1.6 V
+* end is not flat. 0.18 V moves the step about 0.1 V down at every corner (overlap 23.2% at ff_cold,
+* 23.6% at ss_cold; docs/design-notes.md, model item 4). The price: with VTUNE at VDD (a PLL out of
+* lock) the varactors' |Vgs| rises by the same 0.1 V (R12; the peakv bench reports it). ip/varactor.spice
+* allows 0.1 to 0.3 V. Retune this line only: R = VBV / 11.6 uA, L = (R - 410) x 0.689 / 325 - 0.247 um
+* (410 Ohm of head); keep VBV below about 1.0 V (the cascode's headroom at ss_cold). Res corners move
+* VBV by about +-15 %.
+XRV VBV VSS VSS sky130_fd_pr__res_high_po W=0.69 L=31.8
 XCV VBV VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 .ends bias

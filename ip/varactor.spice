@@ -1,9 +1,9 @@
 * Giltune varactors: per side an inversion-mode pfet_01v8 varactor, AC-coupled to the tank through a MIM.
 * TANKP, TANKN: tank nodes (DC at VDD through the coil's centre tap). VTUNE: 0.2 to 1.6 V, drives the
 * varactors' sources and drains only. VBV: the gates' DC bias, allowed 0.1 to 0.3 V, a fixed voltage
-* (not following VDD); the bias block makes 0.28 V at tt (0.24 to 0.32 V over the resistor corners),
-* which keeps |Vgs| under 1.98 V with VTUNE at VDD (R12) and the step at or below 1.17 V (ss_cold,
-* benches/varactor.spice at VBV 0.28 V). VDD: the n-well (R1). VSS: bias resistors' body and gate MIMs.
+* (not following VDD); the bias block makes 0.18 V at tt (0.16 to 0.21 V over the corners), which puts
+* the step low enough in VTUNE for the band overlap when cold (model bench; 0.28 V gave 19.4% at ff_cold
+* against 20%). VDD: the n-well (R1). VSS: bias resistors' body and gate MIMs.
 *
 * Inversion mode (R1): the n-well sits at VDD by its own tap, source and drain at VTUNE, so the gate (at
 * VBV plus its share of the swing, at most 0.61 V at ff_cold) never reaches accumulation. C rises with
@@ -26,7 +26,8 @@
 *   gate node Cc + Cv + Cg >= 4 pF at the depletion end (bias-resistor noise, R8): 4.16 pF on the
 *   schematic with the first cut's gate MIM; 5.2 pF on the extracted core without it (Cg the wiring);
 *   |Vgs| <= 1.98 V at ff_cold, trim 7, 0.8 V a node (R12): 1.6 V - VBV + k 0.8 V, k = Cc/(Cc + Cv + Cg)
-*   = 0.32 in inversion at cap low: 1.66 V in the bench's transient (2.04 V with VTUNE at VDD);
+*   = 0.32 in inversion at cap low: 1.66 V in the bench's transient at VBV 0.28 V (2.04 V with VTUNE
+*   at VDD); at VBV 0.18 V about 0.1 V more (the peakv bench reports the drawn core's);
 *   Q >= 30 at 2.4 GHz: the kit's model is quasi-static (acnqsmod = 0) and shows no channel loss; with
 *   acnqsmod = 1 a finger's Q falls to 13.5 mid-step (tt, q_nqs_l015_g02), which the coupling lifts
 *   at the tank by (Cv + Cg)/Cv x (Cc + Cv + Cg)/Cc, to 31 (tt). That least Q sets L = 0.15: at

@@ -16,7 +16,7 @@ Floorplan (um, origin at the lower-left corner, 250 x 110, the tank's axis at x 
   met2 band over every strip of the node, via1 onto the strips. The bottom plates of a side are one met3 sheet (all TANKP or all
   TANKN), with a full-height met4 pad on its outer edge (via3 all along), so each MIM's bottom-plate
   current runs a few um across the sheet to the pad, under the assembler's met5.
-- Under each XCA: XRA (12 segments of 8.335 um) and, outboard of it, XRG (4 of 5 um) and XPD; under
+- Under each XCA: XRA (12 segments of 5.0 um) and, outboard of it, XRG (4 of 5 um) and XPD; under
   each XCB their mirror images XRB and XCT (XRG has no mirror). Each resistor's segments are straight,
   at 1 um pitch in one rpm region, over p-substrate; only met1/met2 run under the bottom plates.
 - No fixed capacitor: the first cut's fixed MIM (0.40 pF across) went when the extracted core's
@@ -84,7 +84,7 @@ PAD_X = (93.9, 98.5)             # TANKP met4 pad (0.4 to the top plates, via3 0
 PAD_Y = (0.8, 109.2)
 
 # Unit resistors (slice-relative y of the segments' poly bottom).
-RA_X0, RA_N, RA_L = 100.0, 12, 8.335       # XRA: 12 x 8.335 = 100.02 um
+RA_X0, RA_N, RA_L = 100.0, 12, 5.0         # XRA: 12 x 5.0 = 60.0 um (L7: 100 um left band steps too slow)
 RG_X0, RG_N, RG_L = 94.8, 4, 5.0           # XRG: 4 x 5 = 20 um
 R_Y = 1.02
 XPD_X, XPD_Y = 95.6, 10.9                  # XPD; XCT is its mirror image
@@ -211,7 +211,7 @@ def unit(c, k):
     rect(c, "m4", GAP4[0], b + GAP4[2], GAP4[1], b + GAP4[3])
     rect(c, "m4", mx(GAP4[1]), b + GAP4[2], mx(GAP4[0]), b + GAP4[3])
 
-    # -- XRA (A to M) under XCA, XRB its mirror image under XCB: 12 x 8.335 um, terminals below
+    # -- XRA (A to M) under XCA, XRB its mirror image under XCB: 12 x 5.0 um, terminals below
     xa = [RA_X0 + i for i in range(RA_N)]
     m_a, a_a = res_chain(c, xa, b + R_Y, RA_L, "bot")
     m_b, b_b = res_chain(c, [mx(x + 0.35) for x in xa], b + R_Y, RA_L, "bot")
