@@ -1,18 +1,19 @@
 # Giltune: 2.4 GHz differential LC VCO hard IP on SKY130.
 #   make        the main job: set-up, the coil model, the core's layout and extraction, then every bench
-#               at tt with the table of results
+#               at tt (the model and the ctrl's flow among them) with the table of results
 #   make test   set-up, the layout, the Python tests, then the whole sign-off runs: the core alone
-#               (DRC, LVS, extraction, area) and the VCO (every bench at every corner, extracted core)
+#               (DRC, LVS, extraction, area) and the VCO (every bench at every corner, extracted core),
+#               and a datasheet made from that run (build/datasheet)
 # Needs the machine's tools: ngspice, the sky130A kit under PDK_ROOT and the sign-off command `signoff`.
 
 PYTHON ?= python3
 CONFIG := signoff/giltune.toml
-TT_BENCHES := coil band startup gm swing power pushing peakv
+TT_BENCHES := coil band startup gm swing power pushing peakv bias buffer model encycle bandstep ctrl_rtl ctrl_spice ctrl_flow
 empty :=
 space := $(empty) $(empty)
 TT_TABLE := build/signoff/giltune.sim.$(subst $(space),+,$(TT_BENCHES))/spec/table.md
 
-.PHONY: all deps coil layout layout-png sizing tt test signoff clean
+.PHONY: all deps coil layout layout-png sizing tt test datasheet signoff clean
 
 all: deps coil layout tt
 
@@ -60,6 +61,13 @@ test: deps layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
+	$(PYTHON) docs/datasheet.py build/signoff/giltune --out build/datasheet
+
+# The datasheet from the last `signoff run signoff/giltune.toml` (build/signoff/giltune): writes
+# docs/datasheet.md and docs/plots/datasheet_*.png (committed). `make test` writes its own copy from the
+# CI run into build/datasheet, so that a run from which no datasheet can be made fails the tests.
+datasheet: deps
+	$(PYTHON) docs/datasheet.py build/signoff/giltune
 
 clean:
 	rm -rf build sizing/out

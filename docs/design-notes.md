@@ -177,7 +177,8 @@ checked alone by `signoff run signoff/core.toml` (Magic and KLayout DRC, netgen 
    plan's 2.82 and 2.12 GHz (R7); the tuning gain peaks at 339 MHz/V (tt).
 3. **Code 0's tuning swing is narrower** (170 MHz small-signal at tt, 191 MHz in the first cut): the
    gate wiring is fixed capacitance beside the varactor. Not fixed here; the overlap row is the model's
-   (next issue), and the swing is still 1.3 times the code 0 to 1 spacing at tt (gm bench at tt).
+   (next issue; now measured: model item 4), and the swing is still 1.3 times the code 0 to 1 spacing
+   at tt (gm bench at tt).
 4. **Resistance that no simulation held** (review findings L2, L3), computed from the drawn geometry by
    each block's resistances() and by layout/core.py (`python3 layout/core.py` prints them):
    - the pair's gates, contacted at both ends: 12.4 Ohm a device (poly 9.4, bar contacts 2.1, metal
@@ -223,3 +224,79 @@ finger-by-finger netlist (the same run with it in place of the regrouped one, 0.
 junction loss counts most; at code 7, 1.6 V the two agree (4.324 against 4.331 mS). That fall is the
 kit's fixed body network per instance (3000 instances instead of 40), not the drawn layout, and the
 benches do not take it.
+
+## Model (model/giltune_model.py, model/bench.py)
+
+The model bench is `signoff sim signoff/giltune.toml model --corner C` (one corner a run, on the
+extracted core); the figures below name the corner. "Attempt" marks a design change made for a row of
+the specification that the model measured unmet (three recorded attempts, then pending).
+
+1. **Ideal drive sources overstated the large-signal correction (L5).** The first large-signal run
+   drove TANKP and TANKN from two ideal sources about VDD with the coil taken out: the common mode was
+   then held at VDD, with none of the 2 f0 ripple that the coil's centre-tap path lets through. The core's
+   capacitance fell 80 fF from small-signal at code 4, VTUNE 0.9 V (tt), the model read 2.442 GHz
+   against the transient's 2.417 GHz: 1.03%, within the row's 1.5% but on the wrong side by twice the
+   true shift. Cause: the pair's and varactors' large-signal capacitance depends on the common mode.
+   Fix: one floating source across the tank with the coil in place (its three-port Z subtracted), so the
+   common mode is the circuit's own: -38.5 fF, 2.4193 GHz, 0.087% (tt), and 0.01 to 0.13% at the five
+   corners; at 10 mV the same drive gives the AC run's capacitance within 0.2%.
+2. **ngspice's `savecurrents` gives no AC device current.** The tail's share into the pair at 2 f0 (L6)
+   was first read from @m[id] of the pair in an AC run: the vectors hold the operating point (2.27 mA at
+   every frequency). Fix: a copy of the netlist in the run folder with the pair's sources on a node of
+   their own and a 0 V source (VPROBE_CS) to the common source; its AC current is the share: 0.50 at
+   2 f0 (code 4, 0.9 V, tt), 1.00 at 1 MHz.
+3. **The phase-noise curves against offset were the last grid point's.** The function that made the
+   four parts of each grid point kept the loop's variables by reference, so the curves written for the
+   datasheet at the worst point and at code 4 were those of code 7, VTUNE 1.6 V (the 1 MHz figures,
+   computed inside the loop, were right). Found by the datasheet's cross-check of each curve against its
+   figure. Fix: each point's inputs are kept in a dict and the parts are a function of it.
+4. **Overlap below 20% when cold (attempt 1 for the row overlap).** At VBV 0.28 V the model gave 19.38%
+   (ff_cold) and 19.47% (ss_cold) against the specification's 20% (23.3% tt, 25.1% ss_hot, 33.2%
+   ss_hot_rclow): cold, the varactors' |Vth| is about 0.1 V higher, their C-V step sits near VTUNE
+   1.15 to 1.2 V and the 1.6 V end is still on the slope (tuning gain 29 MHz/V there at code 0,
+   ff_cold), so the bands are narrower than their spacing allows at the top codes (pairs 0-1 and 1-2).
+   The step's centre moved from 0.85 V (ss_hot_rclow) to 1.2 V (ss_cold) over the corners against the
+   range's middle, 0.9 V. Fix: VBV from 0.28 to 0.18 V (XRV in ip/bias.spice from 50.1 to 31.8 um;
+   0.156 to 0.207 V over the corners, bias bench), which moves the step about 0.1 V down: overlap 23.2%
+   (ff_cold), 23.6% (ss_cold), 25.3% (tt), 25.9% (ss_hot), 34.1% (ss_hot_rclow); phase noise at 1 MHz
+   worst -113.7 dBc/Hz (ss_cold), -114.0 at tt. The price is R12's: with VTUNE at VDD (out of lock) the
+   varactors' |Vgs| rises by the same 0.1 V (peakv bench, reported row). The overlap stays short of the
+   plan's 40% at tt (R11): the drawn gate wiring narrowed the varactor's swing (layout note 3).
+5. **The tail's low-frequency noise dominates the phase noise through AM-PM.** At the worst point (code
+   0 near the C-V step) the frequency moves 8.5 MHz per mA of tail current (two transients, tail +-10%,
+   tt), and the bias block's 0.32 nA/rtHz of tail noise at 1 MHz (the TAILG diode's flicker noise the
+   most) gives -115.0 dBc/Hz of the total -114.0 at tt (white -122.3, gates -127.3, tail at 2 f0
+   -141.5). The specification's -108 is met at every corner; the stretch row's -114 at tt is met by
+   0.02 dB only.
+
+## Mode changes (benches/bandstep.spice, benches/encycle.spice, benches/modes.py)
+
+`signoff sim signoff/giltune.toml bandstep --corner ss_hot` runs four band steps while oscillating at
+code 3 or 4, VTUNE 0.9 V: 3 -> 4 at 50 ns and back at 300 ns, and 4 -> 3 from a settled code 4, each
+with the three bits 300 ps apart in both orders. The project's binding row bandstep_alive asks that the
+tank's peak never falls below 0.2 V (the start-up measurement's floor for steady oscillation).
+
+1. **A band step dips the amplitude to 0.190 V (review finding L7).** The oscillation does not stop,
+   but the step 4 -> 3 from a settled code 4 left a least peak of 0.190 V (0.196 V in the other bit
+   order; 0.286 V for 3 -> 4 -> 3 with 250 ns at code 4), resettling within 123 ns. Cause: the bank's
+   switch nodes move between VSS and VMID through their 100 kOhm bias resistors (45 ns a node), so a
+   unit that turns on passes slowly through its loss peak while its nodes discharge, and a unit that
+   turns off sits near VSS, lossy, while its nodes charge; the four bit-2 units' charge also pulled VMID
+   (0.8 pF) from 0.79 to 0.02 V. Attempts, each the whole band-step bench at ss_hot:
+   - attempt 1, a 21 pF nfet gate capacitor on VMID: VMID held at 0.48 V, least peak 0.203 V in the
+     settled 4 -> 3 case (that run alone); an ideal VMID gives 0.212 V there, so VMID's sag is not the
+     main cause;
+   - attempt 2, the same with VMID at 0.99 V instead of 0.90 V at tt (0.86 V at ss_hot; a lower VMID,
+     0.65 V, gave 0.181 V): 0.231 and 0.234 V in the settled case, but 0.177 and 0.182 V for the step
+     back after 250 ns at code 4, worse than without it (the larger, slower VMID leaves the bit-2 nodes
+     farther from their end when the code steps back soon);
+   - attempt 3, VMID at 0.99 V with the 0.8 pF MIM alone: 0.284 to 0.286 V for 3 -> 4 -> 3, but 0.166
+     and 0.168 V in the settled 4 -> 3 case.
+   None beat the design as it was (worst 0.190 V), so VMID is back at 0.90 V with its 0.8 pF.
+   - Fix, in the drawn bank where the cause is: each unit's two bias resistors from 100 to 60 um (101
+     to 61 kOhm, 52 kOhm at res low: R2's >= 50 kOhm holds), so the switch nodes move in 27 instead of
+     45 ns (layout/bank.py: 12 segments of 5.0 instead of 8.335 um; ip/bank.spice). Least peak 0.232 V
+     (settled 4 -> 3; 0.287 V for 3 -> 4, 0.290 V for its step back), resettling within 108 ns
+     (`signoff sim signoff/giltune.toml bandstep --corner ss_hot`); the core alone still passes DRC,
+     LVS and extraction (`signoff run signoff/core.toml`). The extra 6 uS a switch node is about 1% of
+     the tank's loss at code 0.

@@ -2,29 +2,29 @@
 
 One line for each finding of the design review of the plan (`../shared/design-review.md`, R1 to R14):
 the test or run that shows its fix holds, and its latest result. "signoff run" is
-`signoff run signoff/giltune.toml` of 2026-12-25 on the drawn core's extraction (issue 6: every bench at
-every corner, 30 mismatch samples at ss_hot, three planted faults); "sim BENCH at C" is `signoff sim signoff/giltune.toml BENCH --corner C`. The cases of
+`signoff run signoff/giltune.toml` of 2026-12-25, 11:32 to 11:49 UTC, on the drawn core's extraction
+(every bench at every corner with the model, 30 mismatch samples at ss_hot, three planted faults); "sim BENCH at C" is `signoff sim signoff/giltune.toml BENCH --corner C`. The cases of
 the second review (issue 4) are in `docs/review-cases.md`.
 
 | # | fix | shown by | latest result |
 |---|---|---|---|
 | R1 | inversion-mode varactor: n-well at VDD, source and drain at VTUNE, gate through res_high_po to VBV | band bench's 0.1 V AC sweep of the tank's resonance at codes 0 and 7: binding row tuning_monotonic and a goal holding it at 1; planted fault tests/faults/r1_varactor_well.patch (n-well on VTUNE) must fail that row; varactor bench's `monotonic` | signoff run: tuning_monotonic 1 at all five corners, goal passed, the fault (now in the schematic and the layout script) caught |
-| R2 | bank switch nodes at VSS when on, at VMID through >= 50 kOhm when off | bank bench (stretch rows bank_q_on, bank_off_on); gm bench at ss_hot | signoff run, bank bench (the schematic bank alone): on-state Q at least 45.3 (ss_hot) against 40, off/on at most 0.186 (ss_hot_rclow) against 0.2; on the drawn unit, by arithmetic, about 36 and 0.25 (the switch's diffusion contacts and its A-B wiring: pending row plan_budgets); gm_margin 2.437 (ss_hot, 30 samples, extracted core) |
+| R2 | bank switch nodes at VSS when on, at VMID through >= 50 kOhm when off | bank bench (stretch rows bank_q_on, bank_off_on); gm bench at ss_hot | signoff run, bank bench (the schematic bank alone): on-state Q at least 43.5 (ss_hot) against 40, off/on at most 0.184 (ss_hot_rclow) against 0.2; on the drawn unit, by arithmetic, about 36 and 0.25 (the switch's diffusion contacts and its A-B wiring: pending row plan_budgets); the off-state bias resistors are now 61 kOhm (>= 50; L7); gm_margin 2.436 (ss_hot, 30 samples, extracted core) |
 | R3 | resonance from L_eff(f) and capacitance outside the coil; coil fitted over 1.95 to 3.0 GHz with Q >= 11 at 2.0 GHz | coil bench (L_eff at 2.0 and 2.9 GHz, q_2g0); band bench at ff_cold and ss_hot_rclow | sim coil at tt: L_eff 1.974 nH at 2.0 GHz, 2.030 nH at 2.9 GHz, Q 12.04 at 2.0 GHz, SRF 9.02 GHz; signoff run on the extracted core: band_low worst 2.230 GHz (ff_cold) against 2.30 |
 | R4 | power and pushing benches feed the VDD pin and the centre tap from one source; IREF and the prescaler on their own | benches/power.spice, benches/pushing.spice (VSUP feeds both; comments in the decks) | signoff run: power 11.69 mW at tt; pushing 28.7 MHz/V at tt |
 | R5 | 20 fF a side permanent in the prescaler fixture; 80 fF of route a tank node until the top level is drawn; 100 fF of core wiring until the core is extracted | benches/prescaler.spice, benches/fixture.spice (which also carries 0.3 Ohm a side of trunk resistance, issue 4 case 1) | the 100 fF of core wiring went with the extraction, which puts about 0.9 pF on each tank node (docs/design-notes.md, layout note 2 and the schematic-against-extracted table); 20 fF and 80 fF stay in every circuit bench |
-| R6 | (gm - gds)/2 >= 11.5 mS with the tail 10% low, G <= 5.0 mS, bank Q >= 40 | gm bench, 30 fixed-seed samples at ss_hot | signoff run on the extracted core: least ratio 2.437 (ss_hot, sample 29 of 30) against 2.0, at code 7, VTUNE 1.6 V, 2.035 GHz: loss 5.27 mS, negative conductance 12.84 mS |
-| R7 | tt targets: code 0 top >= 2.82 GHz, code 7 bottom <= 2.12 GHz | band bench at every corner | signoff run on the extracted core, tt: code 0 top 2.894 GHz, code 7 bottom 2.142 GHz in oscillation (2.111 GHz small-signal; 1.0% above the 2.12 GHz target: pending row plan_budgets); the rows hold at every corner: band_high worst 2.846 GHz (ss_cold), band_low worst 2.230 GHz (ff_cold) |
-| R8 | bias resistors >= 1.5 MOhm with a gate node >= 4 pF; >= 2 pF from the common source to VSS; VBV following VDD by <= 0.1 V/V | ip/varactor.spice (2.0 MOhm, 3.8 to 4.5 pF), ip/pair.spice (2.33 pF); bias bench vbv_dvdd and tail noise; the phase-noise .noise run is the model's (issue 3) | bias bench at every corner: vbv_dvdd at most 0.019 V/V; the tail's noise at 1 MHz -143.1 dB/Hz against its DC current at tt; the varactor gate node 5.2 pF a side at tt on the extracted core (the drawn gate wiring, 1.28 pF, replaced the 0.25 pF gate MIM); the CS MIM 2.33 pF; a .noise run of the bias resistors is not built yet (model) |
+| R6 | (gm - gds)/2 >= 11.5 mS with the tail 10% low, G <= 5.0 mS, bank Q >= 40 | gm bench, 30 fixed-seed samples at ss_hot | signoff run on the extracted core: least ratio 2.436 (ss_hot, sample 29 of 30) against 2.0, at code 7, VTUNE 1.6 V, 2.034 GHz: loss 5.27 mS, negative conductance 12.84 mS |
+| R7 | tt targets: code 0 top >= 2.82 GHz, code 7 bottom <= 2.12 GHz | band bench at every corner | signoff run on the extracted core, tt: code 0 top 2.894 GHz, code 7 bottom 2.141 GHz in oscillation (2.110 GHz small-signal; 1.0% above the 2.12 GHz target: pending row plan_budgets); the rows hold at every corner: band_high worst 2.847 GHz (ss_cold), band_low worst 2.228 GHz (ff_cold) |
+| R8 | bias resistors >= 1.5 MOhm with a gate node >= 4 pF; >= 2 pF from the common source to VSS; VBV following VDD by <= 0.1 V/V | ip/varactor.spice (2.0 MOhm, 3.8 to 4.5 pF), ip/pair.spice (2.33 pF); bias bench vbv_dvdd and tail noise; the model bench's .noise runs (gates, common source, tank port) | bias bench at every corner: vbv_dvdd at most 0.019 V/V; the varactor gate node 5.2 pF a side at tt on the extracted core; the CS MIM 2.33 pF; model bench (signoff run): every poly resistor kind of the netlist makes 4kT Re(Z) in .noise (ratio 1.00); the gates' noise through the tuning gain -125.4 to -127.9 dBc/Hz at the worst points, the tail's AM-PM -114.4 to -121.4 (the largest part); phase noise -113.7 dBc/Hz worst (ss_cold), -114.0 at tt, against -108 and the -114 stretch |
 | R9 | start-up budget restated (<= 110 ns of 150); amplitude restated for the stress budget | startup bench at every corner; peakv | signoff run on the extracted core: startup worst 15.2 ns (ss_hot) |
 | R10 | each R-L branch of the coil carries tc1 as a unit, main inductance compensated, shunt loss as series R-C; Q at -40 and 105 C against 12/(1 + 0.003 dT) | coil bench at 27, -40 and 105 C | sim coil at tt: Q 14.98 at -40 C (0.28% from 15.02), 9.70 at 105 C (0.22% from 9.72) |
-| R11 | C-V step between VTUNE 0.5 and 1.3 V at every corner, both ends saturated; overlap designed >= 40% at tt; phase noise on a 0.05 V grid | varactor bench step_v and end_slope_pct; band bench tuning curves; model bench (issue 3) | sim varactor (VBV 0.28 V): step at 0.91 V (ss_hot), 1.12 V (ff_cold), 1.17 V (ss_cold); end slopes at most 6.9% of the steepest; overlap and phase noise not built yet (model) |
-| R12 | peakv runs codes 0 and 7 at VTUNE 0.2 and 1.6 V and at VTUNE = VDD, at trim 7, and prints the worst device and terminal pair | peakv bench at every corner, VDD 1.98 V (reported row peak_voltage) | signoff run on the extracted core: 2.010 V (ss_cold), a static ctrl output (XPB2) at VDD with the ripple that the drawn bank couples back (1.9802 V on the schematic after three recorded attempts); on the pending list |
+| R11 | C-V step between VTUNE 0.5 and 1.3 V at every corner, both ends saturated; overlap designed >= 40% at tt; phase noise on a 0.05 V grid | varactor bench step_v and end_slope_pct; band bench tuning curves; model bench (overlap row, phase noise on the 0.05 V grid) | model bench (signoff run, 0.05 V grid): overlap 23.1% (ff_cold) to 34.1% (ss_hot_rclow), 25.3% at tt, against 20% (the plan's 40% at tt is not reached: pending row plan_budgets); at VBV 0.28 V it was 19.4% (ff_cold) and 19.5% (ss_cold), so VBV went to 0.18 V (docs/design-notes.md, model item 4); varactor bench at VBV 0.18 V: step at 0.82 V (ss_hot), 0.93 V (tt), 1.09 V (ss_cold); the phase noise is taken on the 0.05 V grid, worst at the C-V step (code 0, 0.75 to 1.10 V) |
+| R12 | peakv runs codes 0 and 7 at VTUNE 0.2 and 1.6 V and at VTUNE = VDD, at trim 7, and prints the worst device and terminal pair | peakv bench at every corner, VDD 1.98 V (reported row peak_voltage) | signoff run on the extracted core: 2.036 V (ss_cold), a varactor row's \|Vgs\| with VTUNE at VDD (out of lock; it rose with VBV 0.28 -> 0.18 V); within the tuning range 2.010 V, a static ctrl output (XPB2) with the ripple that the drawn bank couples back (1.9802 V on the schematic after three recorded attempts); the peakv bench now prints each device class's worst (datasheet); on the pending list |
 | R13 | the 20 uA diode stays connected whatever EN; EN_OFF grounds only TAILG and BUFB | bias bench viref_off_v at the EN-low DC point, judged by the binding row reference_diode (0.3 to 1.3 V); the startup bench prints V(IREF) and V(TAILG) there too and takes no start-up figure unless V(IREF) is a diode voltage; planted fault tests/faults/r13_reference_switch.patch (a series switch in the reference) must fail that row | signoff run: V(IREF) with EN low 0.76 to 0.81 V over the five corners (bias bench; the startup bench prints it too), V(TAILG) below 0.1 mV; the fault caught (IREF parked at 50.2 V) |
 | R14 | corners: ss_hot res low cap high; ff_cold res high cap low; the others as before | every row at the five corners | signoff run: every transistor row measured at all five corners on the extracted core (the coil rows at tt, as the limits state) |
 
-The review of the first landing (`../shared/design-review.md`, L1 to L9): "signoff run" here is
-`signoff run signoff/giltune.toml` on the extracted core (issue 6), "core run" is
+The review of the first landing (`../shared/design-review.md`, L1 to L9): "signoff run" here is the
+same `signoff run signoff/giltune.toml` on the extracted core, "core run" is
 `signoff run signoff/core.toml`.
 
 | # | fix | shown by | latest result |
@@ -33,8 +33,8 @@ The review of the first landing (`../shared/design-review.md`, L1 to L9): "signo
 | L2 | the pair's gates contacted at both ends; each RF gate's poly resistance computed from the drawn fingers; the benches carry the pair's as a shunt loss | layout/pair.py and layout/varactor.py resistances(); benches/core_wires.spice (RGP, RGN) in every circuit bench | pair gates 12.4 Ohm a device (poly 9.4, contacts 2.1, metal 0.8): a 1.99 kOhm shunt a tank node; the varactor's gate poly 0.075 Ohm a side (carried in the lead, item L3); signoff run: gm_margin 2.437 (ss_hot, 30 samples) with the shunt in |
 | L3 | every tank path's series resistance computed from the drawn metal with its temperature coefficient, in place of the 0.3 Ohm placeholders | layout/core.py writes build/gds/core_wires.spice; signoff's [[rebuilt]] compares the committed benches/core_wires.spice with it; gm, startup and swing benches on the extracted core | 0.118 Ohm a coil lead at 27 C (tc1 2.1e-3 /C), loss-equivalent, with the bank switch's 1.0 Ohm diffusion contacts in it; signoff run: rebuilt passed; gm, startup and swing met at every corner (README) |
 | L4 | a table of the tank's capacitance and loss at codes 0 and 7, both tuning ends, tt: schematic against extracted, any fall of loss explained | docs/design-notes.md, layout section; layout/regroup.py joins each drawn row's fingers into the schematic's instance | loss rises on extraction (code 7, 1.6 V: 3.98 to 4.33 mS at the same placeholders); Magic's finger-by-finger netlist shows 3.6% less loss at code 0, 0.2 V (2.760 against 2.863 mS: 1500 body networks a side in parallel), which the regrouped netlist does not take |
-| L5 | the model takes the pair's and varactors' capacitance at the simulated amplitude | model bench (next issue) | not built yet (pending row model) |
-| L6 | the phase-noise model takes the tail's 2f0 noise through the simulated common-mode impedance, and the varactor's channel loss | model bench (next issue) | not built yet (pending row model) |
-| L7 | a bench steps BAND while oscillating | band-step bench (next issue) | not built yet (pending row mode_changes) |
-| L8 | supply current with EN low reported | transient with EN low (next issue) | not built yet (pending row mode_changes) |
+| L5 | the model takes the pair's and varactors' capacitance at the simulated amplitude | model bench: the tank driven by a floating source at the amplitude from the oscillator transients at the tuning ends, the coil in place (its Z subtracted); model_freq against a separate transient at code 4, VTUNE 0.9 V, and the project's stretch row model_freq_ends at both ends of codes 0 and 7 | signoff run: model_freq 0.012 to 0.117% over the five corners (ff_cold worst), model_freq_ends at most 0.216%; the large-signal correction -38 fF at code 4, 0.9 V, tt (an ideal two-source drive with the common mode held gave -80 fF and 1.03%: docs/design-notes.md, model item 1) |
+| L6 | the phase-noise model takes the tail's 2f0 noise through the simulated common-mode impedance, and the varactor's channel loss | model bench: .noise at the common source, the share into the pair from an AC run through a 0 V probe between the pair's sources and the common source, the common-mode impedance 3 to 7 GHz (zcm_peak_ghz, zcm_peak_ohm); acnqsmod = 1 on every varactor row at each code's mid-step, added as 4kT G | signoff run: the tail's share into the pair at 2 f0 0.42 to 0.68 (1.00 at 1 MHz); the common-mode impedance peaks at 5.1 to 5.3 GHz, 12.5 to 15.3 Ohm; the tail's 2 f0 part of the phase noise -138.8 to -143.1 dBc/Hz at the worst points; the varactor's channel loss at mid-step adds 0.30 to 0.43 mS (model estimate) |
+| L7 | a bench steps BAND while oscillating | band-step bench at ss_hot (benches/bandstep.spice): 3 -> 4 -> 3 and a settled 4 -> 3, both bit orders; binding project row bandstep_alive (least peak >= 0.2 V), stretch row bandstep_settle (<= 150 ns) | signoff run at ss_hot: least peak 0.232 V (settled 4 -> 3), 0.287 and 0.290 V for 3 -> 4 -> 3, resettling within 108 ns; the oscillation never stopped. First 0.190 V: three attempts on VMID, then the bank's bias resistors 100 -> 60 um (docs/design-notes.md, mode changes item 1) |
+| L8 | supply current with EN low reported | EN-cycling bench (benches/encycle.spice) at tt and ss_cold: EN low, on, off, on; binding project row encycle_restart (<= 150 ns), stretch row encycle_en_low_current against 0.5 mA | signoff run: EN-low current 0.492 mA (tt), 0.485 mA (ss_cold) (stretch, shown against 0.5 mA); restarts 12.3 and 12.6 ns (tt), 11.8 and 11.8 ns (ss_cold); a power-down of the reference, VMID and VBV is not built (L8: the next design step) |
 | L9 | one documentation folder | the tree | docs/ only: the second review's cases moved to docs/review-cases.md |
