@@ -127,6 +127,36 @@ def envelope(t, x, period):
     return out
 
 
+# Steady oscillation (review finding L1): in the window before a time tend, at least 20 rising zero
+# crossings, the last within 2 ns of tend, and a differential peak of at least STEADY_FLOOR. A dead tank
+# settles at its kick's DC level and would otherwise read as settled.
+STEADY_WINDOW = 20e-9
+STEADY_FLOOR = 0.2
+
+
+def steady_proof(t, vd, tend):
+    """(proven, the rising zero crossings in the window before tend, the largest |vd| there)."""
+    tc = rising_crossings(t, vd)
+    late = tc[(tc >= tend - STEADY_WINDOW) & (tc <= tend)]
+    peak = float(np.max(np.abs(vd[(t >= tend - STEADY_WINDOW) & (t <= tend)])))
+    return len(late) >= 20 and late[-1] >= tend - 2e-9 and peak >= STEADY_FLOOR, late, peak
+
+
+def rise_time(t, vd, ton, tend, peak, period, what):
+    """Start-up time (L1) from ton: to the first time |vd| reaches 90% of the final peak after the last
+    time its envelope (the largest |vd| over one period) was below 10% of it after ton, so that a kick
+    transient or a false early swing does not count. Raises if that point lies in the settled window."""
+    sel = (t >= ton - period) & (t <= tend)
+    ts, x = t[sel], np.abs(vd[sel])
+    env = envelope(ts, x, period)
+    low = np.nonzero((ts > ton) & (env < 0.1 * peak))[0]
+    start = ts[low[-1]] if len(low) else ton
+    early = np.nonzero((ts > start) & (x >= 0.9 * peak))[0]
+    if len(early) == 0 or ts[early[0]] > tend - STEADY_WINDOW:
+        raise Missing(f"{what}: the tank reaches 90% of its final amplitude only in the settled window")
+    return ts[early[0]] - ton
+
+
 def resonance(f, z):
     """Frequency of the largest |Z| of a sampled sweep, refined by a parabola through three points."""
     m = np.abs(z)
@@ -199,15 +229,11 @@ def bench_startup():
                   "no start-up figure is taken", file=sys.stderr)
             return {k: v for k, v in figs.items() if k.startswith(("viref", "vtailg"))}
         tend = t[-1]
-        # L1: prove steady oscillation before taking a final amplitude. A dead tank settles at the
-        # kick's DC level (1 mV) and would read as a fast start. Steady means rising zero crossings
-        # through the last 20 ns (at least 20 of them, the last within 2 ns of the end) and a
-        # differential peak of at least 0.2 V there. Without it no final amplitude exists: t90 is then
-        # printed as the run's span after EN, a lower bound, so that the startup row fails measured.
-        tc = rising_crossings(t, vd)
-        late = tc[tc >= tend - 20e-9]
-        peak = float(np.max(np.abs(vd[t >= tend - 20e-9])))
-        if len(late) < 20 or late[-1] < tend - 2e-9 or peak < 0.2:
+        # L1: prove steady oscillation before taking a final amplitude (steady_proof). Without it no
+        # final amplitude exists: t90 is then printed as the run's span after EN, a lower bound, so
+        # that the startup row fails measured.
+        ok, late, peak = steady_proof(t, vd, tend)
+        if not ok:
             print(f"measure.py: VTUNE {vt}: no steady oscillation in the last 20 ns ({len(late)} rising "
                   f"zero crossings, differential peak {peak * 1e3:.2f} mV); t90 is at least the run's "
                   f"{(tend - ten50) * 1e9:.1f} ns after EN", file=sys.stderr)
@@ -215,22 +241,13 @@ def bench_startup():
             figs[f"peak_v{vt}_v"] = peak
             worst = max(worst, tend - ten50)
             continue
-        peak = mean_peak(t, np.abs(vd), tend - 20e-9, tend)
+        peak = mean_peak(t, np.abs(vd), tend - STEADY_WINDOW, tend)
         # The last 20 ns must be settled: the amplitude there within 5% of the 20 ns before it.
-        prev = mean_peak(t, np.abs(vd), tend - 40e-9, tend - 20e-9)
+        prev = mean_peak(t, np.abs(vd), tend - 2 * STEADY_WINDOW, tend - STEADY_WINDOW)
         if abs(prev / peak - 1) > 0.05:
             raise Missing(f"oscillation not settled by the end of the run (VTUNE {vt})")
-        # Envelope: the largest |vd| over one period (the final period) before each sample.
         period = (late[-1] - late[0]) / (len(late) - 1)
-        env = envelope(t, np.abs(vd), period)
-        # t90 after the last time the amplitude was below 10% of its final value (after EN): a kick
-        # transient or a false early swing before that does not count.
-        low = np.nonzero((t > ten50) & (env < 0.1 * peak))[0]
-        start = t[low[-1]] if len(low) else ten50
-        early = np.nonzero((t > start) & (np.abs(vd) >= 0.9 * peak))[0]
-        if len(early) == 0 or t[early[0]] > tend - 20e-9:
-            raise Missing(f"the tank reaches 90% of its final amplitude only in the settled window (VTUNE {vt})")
-        t90 = t[early[0]] - ten50
+        t90 = rise_time(t, vd, ten50, tend, peak, period, f"VTUNE {vt}")
         figs[f"t90_v{vt}_ns"] = t90 * 1e9
         figs[f"peak_v{vt}_v"] = peak
         worst = max(worst, t90)
@@ -292,17 +309,24 @@ def bench_swing():
     return figs
 
 
+def supply_power(raw, t, t0, t1):
+    """Mean of V(VDD) x I(VSUP) from t0 to t1 (VSUP feeds the IP's VDD pin and the coil's centre tap,
+    R4)."""
+    sel = (t >= t0) & (t <= t1)
+    if sel.sum() < 10:
+        raise Missing("too few points in the power window")
+    return -np.trapezoid(vec(raw, "vdd")[sel] * vec(raw, "i(vsup)")[sel], t[sel]) / (t[sel][-1] - t[sel][0])
+
+
 def bench_power():
     raw, t, vd = tran("power_c4.raw")
     f, t0, t1 = frequency(t, vd)
-    i = vec(raw, "i(vsup)")
     v = vec(raw, "vdd")
     sel = (t >= t0) & (t <= t1)
-    span = t[sel][-1] - t[sel][0]
-    p = -np.trapezoid(v[sel] * i[sel], t[sel]) / span
+    p = supply_power(raw, t, t0, t1)
     # The core's current enters through the coil's centre tap (VCT, from VDD into the tap); the rest of
     # VSUP's current is the IP's VDD pin (buffer, bias, ctrl).
-    p_core = np.trapezoid(v[sel] * vec(raw, "i(vct)")[sel], t[sel]) / span
+    p_core = np.trapezoid(v[sel] * vec(raw, "i(vct)")[sel], t[sel]) / (t[sel][-1] - t[sel][0])
     if not 0 < p_core < p:
         raise Missing(f"the core's power {p_core * 1e3:.3f} mW is not a part of the whole {p * 1e3:.3f} mW")
     return {"p_mw": p * 1e3, "f_ghz": f / 1e9, "i_ma": p / v[sel].mean() * 1e3,
@@ -432,11 +456,16 @@ def bench_peakv():
     return figs
 
 
-def main(argv):
-    if len(argv) != 1 or f"bench_{argv[0]}" not in globals():
-        fail(f"usage: measure.py BENCH, one of {[k[6:] for k in globals() if k.startswith('bench_')]}")
+def main(argv, benches=None):
+    """Runs the bench named in argv and prints its figures; benches maps names to functions (default:
+    this file's bench_ functions; benches/modes.py passes its own)."""
+    if benches is None:
+        benches = {k[6:]: v for k, v in globals().items() if k.startswith("bench_")}
+    script = os.path.basename(sys.argv[0]) if sys.argv and sys.argv[0] else "measure.py"
+    if len(argv) != 1 or argv[0] not in benches:
+        fail(f"usage: {script} BENCH, one of {sorted(benches)}")
     try:
-        figs = globals()[f"bench_{argv[0]}"]()
+        figs = benches[argv[0]]()
     except Missing as e:
         fail(str(e))
     for k, v in figs.items():

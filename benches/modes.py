@@ -19,12 +19,10 @@ import measure as m  # noqa: E402  (benches/measure.py: read_raw, vec, tran, cro
 
 Missing = m.Missing
 
-# Settled-window rules, as benches/measure.py's startup bench reads them: 20 ns of oscillation with at
-# least 20 rising zero crossings, the last within 2 ns of the window's end, and a differential peak of
-# at least 0.2 V; settled when its mean peak is within a given share (5% for a start, as the startup
-# bench; 2%, a fifth of the 10% resettling band, for a band step) of the 20 ns before it.
-WINDOW = 20e-9
-FLOOR = 0.2
+# Settled-window rules, benches/measure.py's (steady_proof): 20 ns of proven oscillation; settled when
+# its mean peak is within a given share (5% for a start, as the startup bench; 2%, a fifth of the 10%
+# resettling band, for a band step) of the 20 ns before it.
+WINDOW = m.STEADY_WINDOW
 
 
 def edges(t, v, level):
@@ -41,11 +39,8 @@ def edges(t, v, level):
 def steady(t, vd, tend, what, settled):
     """Proves steady oscillation in the 20 ns before tend and that it is settled (its mean peak within
     `settled` of the 20 ns before); returns (mean peak, frequency over the last 20 periods, period)."""
-    tc = m.rising_crossings(t, vd)
-    late = tc[(tc >= tend - WINDOW) & (tc <= tend)]
-    sel = (t >= tend - WINDOW) & (t <= tend)
-    peak = float(np.max(np.abs(vd[sel])))
-    if len(late) < 20 or late[-1] < tend - 2e-9 or peak < FLOOR:
+    ok, late, peak = m.steady_proof(t, vd, tend)
+    if not ok:
         raise Missing(f"{what}: no steady oscillation in the 20 ns before {tend * 1e9:.1f} ns "
                       f"({len(late)} rising zero crossings, differential peak {peak * 1e3:.1f} mV)")
     amp = m.mean_peak(t, np.abs(vd), tend - WINDOW, tend)
@@ -154,10 +149,8 @@ def restart(t, vd, ton, tend, tag, figs):
     value, the final value the mean peak of the phase's last 20 ns, proven oscillating and settled
     (5%). Without steady oscillation the phase's span after EN is printed, a lower bound. Returns the
     restart time and the window of whole periods for the on-current (None without oscillation)."""
-    tc = m.rising_crossings(t, vd)
-    late = tc[(tc >= tend - WINDOW) & (tc <= tend)]
-    peak = float(np.max(np.abs(vd[(t >= tend - WINDOW) & (t <= tend)])))
-    if len(late) < 20 or late[-1] < tend - 2e-9 or peak < FLOOR:
+    ok, late, peak = m.steady_proof(t, vd, tend)
+    if not ok:
         print(f"modes.py: on-phase {tag}: no steady oscillation in its last 20 ns ({len(late)} rising "
               f"zero crossings, differential peak {peak * 1e3:.2f} mV); the restart time is at least "
               f"the phase's {(tend - ton) * 1e9:.1f} ns after EN", file=sys.stderr)
@@ -165,15 +158,7 @@ def restart(t, vd, ton, tend, tag, figs):
         figs[f"peak{tag}_v"] = peak
         return tend - ton, None
     amp, f, period = steady(t, vd, tend, f"on-phase {tag}", 0.05)
-    sel = (t >= ton - period) & (t <= tend)
-    ts, env = t[sel], m.envelope(t[sel], np.abs(vd[sel]), period)
-    low = np.nonzero((ts > ton) & (env < 0.1 * amp))[0]
-    start = ts[low[-1]] if len(low) else ton
-    early = np.nonzero((ts > start) & (np.abs(vd[sel]) >= 0.9 * amp))[0]
-    if len(early) == 0 or ts[early[0]] > tend - WINDOW:
-        raise Missing(f"on-phase {tag}: the tank reaches 90% of its final amplitude only in the settled "
-                      "window")
-    tr = ts[early[0]] - ton
+    tr = m.rise_time(t, vd, ton, tend, amp, period, f"on-phase {tag}")
     figs[f"tr{tag}_ns"] = tr * 1e9
     figs[f"peak{tag}_v"] = amp
     figs[f"f{tag}_ghz"] = f / 1e9
@@ -231,16 +216,7 @@ def bench_encycle():
 
 
 def main(argv):
-    if len(argv) != 1 or f"bench_{argv[0]}" not in globals():
-        m.fail(f"usage: modes.py BENCH, one of {[k[6:] for k in globals() if k.startswith('bench_')]}")
-    try:
-        figs = globals()[f"bench_{argv[0]}"]()
-    except Missing as e:
-        m.fail(str(e))
-    for k, v in figs.items():
-        if not np.isfinite(v):
-            m.fail(f"{k} is not a number")
-        print(f"{k} = {v:.6g}")
+    m.main(argv, {k[6:]: v for k, v in globals().items() if k.startswith("bench_")})
 
 
 if __name__ == "__main__":

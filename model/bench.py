@@ -287,6 +287,17 @@ def noise_split(raw, k=0):
     return groups, gain2
 
 
+def tail_noise(raw):
+    """The tail's current noise density (A^2/Hz) at each point of a .noise run at the common source
+    whose input is the test current there: the tail's and the bias block's parts, input-referred (the
+    pair's own noise circulates through its two devices and moves no tail current)."""
+    out = []
+    for k in range(len(measure.vec(raw, "frequency"))):
+        grp, gain2 = noise_split(raw, k)
+        out.append((grp.get("tail", 0) + grp.get("bias", 0)) / gain2)
+    return np.array(out)
+
+
 # ---------------------------------------------------------------- runs
 def tran_amp_freq(name, periods=20):
     """Differential peak amplitude and frequency of a settled oscillator transient."""
@@ -610,7 +621,7 @@ def model():
     rcs = measure.read_raw("noise_cs_lf.raw")
     rc2 = measure.read_raw("noise_cs_2f.raw")
     fo = measure.vec(rgp, "frequency")
-    s_own, s_common, s_tail_lf = [], [], []
+    s_own, s_common = [], []
     for k in range(len(fo)):
         grp, _ = noise_split(rgp, k)
         gd, _ = noise_split(rgd, k)
@@ -619,21 +630,17 @@ def model():
         own = sum(gd.values()) / 2
         s_own.append(own)
         s_common.append(max(sum(grp.values()) - own, 0.0))
-        gc, gain2 = noise_split(rcs, k)
-        s_tail_lf.append((gc.get("tail", 0) + gc.get("bias", 0)) / gain2)
-    s_own, s_common, s_tail_lf = map(np.array, (s_own, s_common, s_tail_lf))
+    s_own, s_common = np.array(s_own), np.array(s_common)
+    s_tail_lf = tail_noise(rcs)
     f2 = measure.vec(rc2, "frequency")
-    s_tail_2f = []
-    for k in range(len(f2)):
-        gc, gain2 = noise_split(rc2, k)
-        s_tail_2f.append((gc.get("tail", 0) + gc.get("bias", 0)) / gain2)
-    s_tail_2f = np.array(s_tail_2f)
+    s_tail_2f = tail_noise(rc2)
+    probe = "i(v.xdut.xcore.vprobe_cs)"                  # the test current is 1 A
     rts = measure.read_raw("tail_share.raw")
     ft = measure.vec(rts, "frequency")
-    h_tail = np.abs(measure.vec(rts, "i(v.xdut.xcore.vprobe_cs)"))          # the test current is 1 A
+    h_tail = np.abs(measure.vec(rts, probe))
     figs["tail_share_2f0"] = float(np.interp(2 * grid[(4, 0.9)]["f0"], ft, h_tail))
-    figs["tail_share_1mhz"] = float(np.interp(OFFSET, measure.vec(measure.read_raw("tail_share_lf.raw"), "frequency"),
-                                              np.abs(measure.vec(measure.read_raw("tail_share_lf.raw"), "i(v.xdut.xcore.vprobe_cs)"))))
+    rtl = measure.read_raw("tail_share_lf.raw")
+    figs["tail_share_1mhz"] = float(np.interp(OFFSET, measure.vec(rtl, "frequency"), np.abs(measure.vec(rtl, probe))))
     rcm = measure.read_raw("cm_z.raw")
     fcm = measure.vec(rcm, "frequency")
     zcm = (measure.vec(rcm, "tankp") + measure.vec(rcm, "tankn")) / 2 / 2
@@ -757,31 +764,24 @@ def trims(c, vt, lf, g_nqs, ft, h_tail, figs):
         rn = measure.read_raw(f"trim{t}_noise.raw")
         s_w = float(np.interp(f0, measure.vec(rn, "frequency"), np.abs(measure.vec(rn, "inoise_spectrum")) ** 2))
         s_w += kT4 * g_nqs
-        rl = measure.read_raw(f"trim{t}_cs_lf.raw")
-        s_lf = []
-        for k in range(len(measure.vec(rl, "frequency"))):
-            gc, gain2 = noise_split(rl, k)
-            s_lf.append((gc.get("tail", 0) + gc.get("bias", 0)) / gain2)
+        s_lf = tail_noise(measure.read_raw(f"trim{t}_cs_lf.raw"))
         r2 = measure.read_raw(f"trim{t}_cs_2f.raw")
         f2 = measure.vec(r2, "frequency")
-        s2 = []
-        for k in range(len(f2)):
-            g2, g2n = noise_split(r2, k)
-            s2.append((g2.get("tail", 0) + g2.get("bias", 0)) / g2n)
+        s2 = tail_noise(r2)
         amp, fosc = tran_amp_freq(f"trim{t}_osc_0.raw", periods=16)
         fu = tran_amp_freq(f"trim{t}_osc_up.raw", periods=16)[1]
         fd = tran_amp_freq(f"trim{t}_osc_dn.raw", periods=16)[1]
         raw, tt_, vd = measure.tran(f"trim{t}_osc_0.raw")
         _, t0, t1 = measure.frequency(tt_, vd, 16)
-        sel = (tt_ >= t0) & (tt_ <= t1)
-        p = -np.trapezoid(measure.vec(raw, "vdd")[sel] * measure.vec(raw, "i(vsup)")[sel], tt_[sel]) / (tt_[sel][-1] - tt_[sel][0])
+        p = measure.supply_power(raw, tt_, t0, t1)
         pt = {"s_w": s_w, "slope": slope, "amp": amp, "kvco": kv, "h2": float(np.interp(2 * f0, ft, h_tail)),
               "s2": float(np.interp(2 * f0, f2, s2)), "dfdi": abs(fu - fd) / (2 * step)}
-        lf_t = dict(lf, tail=np.array(s_lf))     # the tail's low-frequency noise at this trim (same offsets)
-        pn = gm.db(sum(pn_parts(pt, lf_t, OFFSET).values()))
+        lf_t = dict(lf, tail=s_lf)     # the tail's low-frequency noise at this trim (same offsets)
+        parts = pn_parts(pt, lf_t, OFFSET)
+        pn = gm.db(sum(parts.values()))
         fom = pn - 20 * math.log10(fosc / OFFSET) + 10 * math.log10(p / 1e-3)
         out[str(t)] = {"pn_dbc": pn, "p_mw": p * 1e3, "f_ghz": fosc / 1e9, "amp_v": amp, "fom_dbc": fom,
-                       "parts_dbc": {k: gm.db(v) for k, v in pn_parts(pt, lf_t, OFFSET).items()}}
+                       "parts_dbc": {k: gm.db(v) for k, v in parts.items()}}
         figs[f"trim{t}_pn_dbc"] = pn
         figs[f"trim{t}_p_mw"] = p * 1e3
         figs[f"trim{t}_fom_dbc"] = fom
