@@ -47,10 +47,9 @@ phase noise, start-up, power by block, peak voltages, mode changes and the trims
   caught. The tt column is that run's tt value, the worst column the worst value of each row and the
   corner that gave it, the margin that worst value's distance from the limit. Verdict **SIGNOFF PASS**
   (every binding row met; the reported and stretch rows that miss are on `signoff/pending`);
-  17 min 6 s (the rows 775 s, the faults 249 s). CI (`.ci/run` from a clean clone of commit 965688b with
-  an empty HOME, 11:52 to 12:10 UTC) ran the same and gave the same figure for every row and corner
-  (spec/values.csv of both runs compared): both sign-off runs SIGNOFF PASS, 18 min 2 s in all (the
-  VCO's rows 725 s, its faults 245 s).
+  17 min 6 s (the rows 775 s, the faults 249 s). CI (`.ci/run` from a clean clone of commit 5577411 with
+  an empty HOME, 12:13 to 12:31 UTC) ran the same and gave the same figure for every row and corner
+  (spec/values.csv of both runs compared): both sign-off runs SIGNOFF PASS, 18 min 31 s in all.
 
 | row | limit | tt | worst (corner) | margin | status |
 |---|---|---|---|---|---|
