@@ -9,9 +9,6 @@
 PYTHON ?= python3
 CONFIG := signoff/giltune.toml
 TT_BENCHES := coil band startup gm swing power pushing peakv bias buffer model encycle bandstep ctrl_rtl ctrl_spice ctrl_flow
-empty :=
-space := $(empty) $(empty)
-TT_TABLE := build/signoff/giltune.sim.$(subst $(space),+,$(TT_BENCHES))/spec/table.md
 
 .PHONY: all deps coil layout layout-png sizing tt test datasheet signoff clean
 
@@ -51,11 +48,17 @@ sizing: deps
 	$(PYTHON) sizing/run.py sizing/bank_switch.spice tt ss_hot ss_cold ff_cold
 	$(PYTHON) sizing/logtables.py bank_switch tt ss_hot ss_cold ff_cold
 
-# Every bench at the typical corner, one after the other; the tool prints each figure and row.
+# Every bench at the typical corner, one after the other; the tool prints each figure and row. The
+# sign-off tool names the run folder after the benches and shortens a long name, so the table is the
+# one that this run wrote (the only spec/table.md under build/signoff newer than the stamp made just
+# before it); none, or more than one, stops the job.
 tt: deps layout
+	@mkdir -p build && touch build/tt.stamp
 	signoff sim $(CONFIG) $(TT_BENCHES) --corner tt --samples 0
-	@echo "== the rows at tt ($(TT_TABLE))"
-	@cat $(TT_TABLE)
+	@tables=$$(find build/signoff -path '*/giltune.sim.*/spec/table.md' -newer build/tt.stamp); \
+	  n=$$(echo "$$tables" | grep -c . || true); \
+	  if [ "$$n" != 1 ]; then echo "make tt: $$n tables written by this run ($$tables): expected one"; exit 1; fi; \
+	  echo "== the rows at tt ($$tables)"; cat "$$tables"
 
 test: deps layout
 	$(PYTHON) -m pytest -q tests
