@@ -2,33 +2,53 @@
 * buffer's tail bias (BUFB) and the two fixed levels VBV and VMID.
 *   IREF   sinks 20 uA from an ideal source at VDD into an nfet diode that stays connected whatever EN
 *          (R13), so that IREF always sits at a diode voltage (about 0.75 V).
-*   TAILG  gate of the pair's tail (nfet_01v8 W = 200, L = 1, nf = 40); the TAILG diode here is four of
-*          its 5 um fingers, so the tail carries 10 times the diode: 45 uA x (6 + trim) in the diode,
-*          0.45 mA x (6 + trim) in the tail.
+*   TAILG  gate of the pair's tail (nfet_01v8 W = 200, L = 1, nf = 40); the TAILG diode here (on node
+*          TD) is four of its 5 um fingers, so the tail carries 10 times the diode: 45 uA x (6 + trim) in
+*          the diode, 0.45 mA x (6 + trim) in the tail. TAILG is TD through an RC filter (review M3),
+*          bypassed while EN is low and for a self-timed window after EN rises.
 *   BUFB   gate of the buffer's tail (ip/buffer.spice, 40 fingers of this block's BUFB diode): 22.5 uA
-*          here, 0.9 mA there. TAILG and BUFB are grounded by small nfets while EN is low (EN_OFF high).
+*          here, 0.9 mA there. TD (and TAILG through the bypass) and BUFB are grounded by small nfets
+*          while EN is low (EN_OFF high).
 *   VBV, VMID  copies of IREF into res_high_po to VSS, not gated by EN; they follow VDD by 0.01 to 0.02
 *          and 0.05 to 0.08 V/V over the corners (budget 0.1 V/V, R8): every pfet source is cascoded.
 * Topology. The reference diode's gate line goes through a microsecond RC (RF, C_NG: corner about
 * 12 kHz) to NG, which feeds only always-on nfets with constant drain voltages, so that nothing that
 * switches ever kicks the filtered line: an intermediate nfet sinks a fixed 450 uA from a cascoded pfet
-* diode (PG); pfet copies of that diode, 11.25 uA a finger, make the trimmed branches into TAILG (24
-* fingers of base, 16:8:4 of trim), the BUFB branch (2), VMID (1) and VBV (1).
+* diode (PG); pfet copies of that diode, 11.25 uA a finger, make the trimmed branches into the TAILG
+* diode's node TD (24 fingers of base, 16:8:4 of trim), the BUFB branch (2), VMID (1) and VBV (1). TD
+* reaches TAILG through RT (4 MOhm) into CT and the tail's gate (about 4.8 pF): a corner of 7.3 to
+* 9.8 kHz, so every source ahead of TAILG (the diode, the intermediate, the pfets, RF) reaches the tail
+* 40 to 43 dB down at 1 MHz. A transmission gate across RT (the bypass) is on while EN is low and for a
+* window of 103 to 148 ns after EN rises, timed by an RC delay of EN_ON here, so that TAILG charges
+* through it: the tail reaches 90 % of its current 15 to 22 ns after EN (bias bench, five corners).
 * Each trimmed branch is switched by a pfet in its source, on when its enable is high: EN_ON for the base
 * (its switch gate is EN_OFF, already its complement) and TRIM_ONk for the trims (through a local
 * inverter), each sized 8 um a finger so that its 5 mV drop is the same on every finger; the diode side
 * and the always-on branches carry the same switch, held on, so that the drop cancels.
-* Tail noise (issue 4 case 2; benches/bias.spice, .noise at 1 MHz, trim 4, tt): 0.32 nA/rtHz in the
-* 4.5 mA tail, -143.1 dB/Hz; of it the TAILG diode 0.25 (flicker 0.24), the intermediate 0.13, the
-* tail's own 0.08, the pfet diode 0.07, RF 0.06. The first cut (one diode finger, tail L = 0.5, a
-* 112.5 uA intermediate) gave 0.97 nA/rtHz, -133.4 dB/Hz, 0.87 of it the diode's flicker noise.
+* Tail noise (issue 4 case 2, review M3; `signoff sim signoff/giltune.toml bias --corner tt`, .noise at
+* 1 MHz, trim 4): 0.089 nA/rtHz in the 4.5 mA tail, -154.1 dB/Hz, 11.0 dB below the unfiltered block;
+* of it the tail's own noise 0.080 (79 % of the power; its flicker 0.075, 71 %), and 0.041 through
+* TAILG, nearly all the filter's resistor XRT (0.041, 21 %; the TAILG diode 0.0021, the intermediate
+* 0.0011). Five corners: 0.082 (ss_hot) to 0.097 nA/rtHz (ff_cold), 0.040 to 0.041 of it through TAILG.
+* What is left is mostly the tail's own flicker, and the tail sits in the drawn core (ip/pair.spice): in
+* the kit's model its flicker power falls about as (gate area)^-0.77 at the same W/L and current, not as
+* 1/area. With
+* the tail and XMT scaled alike at the same W/L (ngspice .noise at tt on this bench's circuit, a scratch
+* run): 2 times the gate area (W = 283, L = 1.41) gave flicker 0.060 nA/rtHz, 4 times (W = 400, L = 2)
+* 0.044, 6 times (W = 490, L = 2.45) 0.037. Half its flicker power needs about 2.5 times the area
+* (about 500 um2), half its amplitude (-6 dB) about 5.5 times (about 1100 um2, e.g. W = 470, L = 2.35);
+* each adds gate capacitance on TAILG (about 1.2 pF now), which lengthens EN to tail current.
+* Before the TAILG filter (the same bench and corner): 0.32 nA/rtHz, -143.1 dB/Hz; of it the TAILG
+* diode 0.25 (flicker 0.24), the intermediate 0.13, the tail's own 0.08, the pfet diode 0.07, RF 0.06.
+* The first cut (one diode finger, tail L = 0.5, a 112.5 uA intermediate) gave 0.97 nA/rtHz,
+* -133.4 dB/Hz, 0.87 of it the diode's flicker noise.
 * Sizing tables: sizing/bias.spice (one finger of each device, |Vds| 0.6 V; run through sizing/run.py).
 * Currents are per finger; the kit is simulated in its hsa mode (as the sign-off tool runs it), in which
 * a multi-finger device is binned by its finger width W/nf, so a finger here matches a finger elsewhere.
 * Own current at trim 4, tt: 450 (intermediate) + 450 (TAILG) + 10 (VCP) + 22.5 (BUFB) + 11.25 +
 * 11.25 (VMID, VBV) = 955 uA by design, 967 uA simulated (benches/bias.spice): the plan's 0.3 mA budget
 * is raised to 1.0 mA for the tail's noise. With EN low the intermediate, VCP, VMID and VBV stay on:
-* about 490 uA.
+* about 490 uA. The TAILG filter and its timer draw no DC current.
 .subckt bias VDD VSS IREF EN_ON EN_OFF TRIM_ON2 TRIM_ON1 TRIM_ON0 TAILG BUFB VBV VMID
 
 * ---- reference: 20 uA, always connected (R13). 16 fingers of W = 1, L = 4 at 1.25 uA/um:
@@ -83,23 +103,24 @@ XWSD SD VSS VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=0.15 nf=40 ad=46.4 as=48.72 
 XMPD AD PG SD VDD sky130_fd_pr__pfet_01v8_lvt W=320 L=1 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.18
 XMCD PG VCP AD VDD sky130_fd_pr__pfet_01v8_lvt W=320 L=0.5 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.18
 
-* ---- trimmed branches into TAILG: base 24 fingers (270 uA, EN), trims 16, 8, 4 fingers (180, 90,
+* ---- trimmed branches into TD: base 24 fingers (270 uA, EN), trims 16, 8, 4 fingers (180, 90,
 *      45 uA, TRIM_ON2..0): 45 uA x (6 + code). Source switches: pfet_01v8 L = 0.15, 8 um a finger, gate
 *      at VSS when on (Vsg = VDD: 450 Ohm a finger, 5 mV at 11.25 uA). Local inverters make the trims'
 *      active-low switch gates from TRIM_ONk (nfet 0.42 um, pfet 0.84 um, L = 0.15); they drive up to
-*      128 um of switch gate, and EN to 90 % tail current stays 4.3 to 6.0 ns (bias bench, all corners).
+*      128 um of switch gate within a nanosecond or two (EN to 90 % tail current was 4.3 to 6.0 ns
+*      before the TAILG filter, bias bench, all corners; the filter's capacitance now sets it).
 XWS6 S6 EN_OFF VDD VDD sky130_fd_pr__pfet_01v8 W=192 L=0.15 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
 XMP6 A6 PG S6 VDD sky130_fd_pr__pfet_01v8_lvt W=192 L=1 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
-XMC6 TAILG VCP A6 VDD sky130_fd_pr__pfet_01v8_lvt W=192 L=0.5 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
+XMC6 TD VCP A6 VDD sky130_fd_pr__pfet_01v8_lvt W=192 L=0.5 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
 XWS4 S4 TRIM_OFF2 VDD VDD sky130_fd_pr__pfet_01v8 W=128 L=0.15 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
 XMP4 A4 PG S4 VDD sky130_fd_pr__pfet_01v8_lvt W=128 L=1 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
-XMC4 TAILG VCP A4 VDD sky130_fd_pr__pfet_01v8_lvt W=128 L=0.5 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+XMC4 TD VCP A4 VDD sky130_fd_pr__pfet_01v8_lvt W=128 L=0.5 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
 XWS2 S2 TRIM_OFF1 VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 XMP2 A2 PG S2 VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-XMC2 TAILG VCP A2 VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XMC2 TD VCP A2 VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 XWS1 S1 TRIM_OFF0 VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XMP1 A1 PG S1 VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XMC1 TAILG VCP A1 VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XMC1 TD VCP A1 VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XIP2 TRIM_OFF2 TRIM_ON2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIN2 TRIM_OFF2 TRIM_ON2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIP1 TRIM_OFF1 TRIM_ON1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -107,17 +128,93 @@ XIN1 TRIM_OFF1 TRIM_ON1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.
 XIP0 TRIM_OFF0 TRIM_ON0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIN0 TRIM_OFF0 TRIM_ON0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- TAILG diode: four fingers of the tail's 5 um finger at L = 1 (the tail is 40: a 10:1 mirror),
-*      450 uA at trim 4, 22.5 uA/um: sizing/nfet_gmid_tt.csv L = 1.0: gm/ID 4.2 at 22.5 uA/um (Vgs
-*      1.03 V). Its flicker noise reaches the tail times the mirror ratio: four fingers instead of one
-*      cut its share of the tail's noise power 4 times (6 dB), and L = 1 instead of 0.5 (the tail's too)
+* ---- TAILG diode on TD: four fingers of the tail's 5 um finger at L = 1 (the tail is 40: a 10:1
+*      mirror), 450 uA at trim 4, 22.5 uA/um: sizing/nfet_gmid_tt.csv L = 1.0: gm/ID 4.2 at 22.5 uA/um
+*      (Vgs 1.03 V). Its flicker noise reaches TD times the mirror ratio: four fingers instead of one cut
+*      its share of the tail's noise power 4 times (6 dB), and L = 1 instead of 0.5 (the tail's too)
 *      doubles the gate area and lowers gm/ID from 6.1 to 4.2 (another 5 dB): 0.25 nA/rtHz at the tail
-*      at 1 MHz (tt), against 0.89 with one finger at L = 0.5. No filter on TAILG: the node's own pole
-*      (1/gm of the diode, 0.5 kOhm, with about 1.5 pF, 1.2 pF of it the tail's gate) is under 1 ns, and
-*      EN to 90 % tail current is 4.3 to 6.0 ns. MOT grounds TAILG while EN is low (the branches are
-*      then off, it sinks only their leakage: W = 1 um holds TAILG under 0.05 mV at ss_hot).
-XMT TAILG TAILG VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMOT TAILG EN_OFF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*      at 1 MHz (tt) without the filter below, against 0.89 with one finger at L = 0.5. MOT grounds TD
+*      while EN is low, and TAILG with it through the bypass, which is then on; W = 4 um discharges TD
+*      and TAILG's 4.8 pF within nanoseconds of EN's fall (1 um before the filter), so that the encycle
+*      bench's second start, after 100 ns off, is again a start from the kick alone. Its off-state
+*      leakage goes into TD, which the diode holds, not into the filtered TAILG.
+XMT TD TD VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMOT TD EN_OFF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- TAILG filter (review M3): RT from TD to TAILG, CT on TAILG. No DC current flows in RT (TAILG
+*      feeds gates only), so TAILG sits at TD's voltage: the DC tail currents at trims 0, 4 and 7 are
+*      within 0.02 % of the unfiltered block's at all five corners (bias bench before and after).
+*      RT: res_high_po, 4000 um of W = 0.35 (325 Ohm/sq on 0.326 um; drawn as straight segments joined
+*      by metal): 3.98 MOhm at tt, 3.44 (ss_hot) to 4.56 MOhm (ff_cold) (bias bench rfilt_mohm). Its
+*      thermal noise is 4kT/R in .noise at every corner (bias bench rfilt_noise_ratio = 1.000 at all
+*      five: an equal res_high_po alone against an ideal resistor at the same temperature). It reaches
+*      the tail as that current into TAILG's capacitance, sqrt(4kT/R) / (2 pi f C) times the tail's gm:
+*      0.041 nA/rtHz at 1 MHz, 21 % of the tail's noise power at tt (tail_noise_rfilt_na, 0.040 to
+*      0.041 at every corner), against the tail's own 0.080. For a given C it falls as 1/sqrt(R), and C
+*      is bounded by start-up (below): 8 MOhm would give about 0.029 (0.085 in all at tt) for another
+*      4000 um of poly.
+*      CT: nfet_01v8 gate capacitor, 440 um2 (W = 80, L = 5.5, nf = 8), in inversion at TAILG's 0.9 to
+*      1.14 V; with the tail's gate about 4.8 pF on TAILG (from the filter's corner, below). Corner
+*      1/(2 pi RT C): 8.4 kHz at tt, 7.3 (ff_cold) to 9.8 kHz (ss_hot_rclow); attenuation at 1 MHz
+*      41.5 dB at tt, 40.2 to 42.7 dB (bias bench tailg_corner_khz and tailg_filter_db, five corners).
+*      The size of C is start-up's trade: with the bypass on, the branches' 270 to 585 uA charge TD and
+*      TAILG together, so the time to 90 % tail current grows with C: 4.3 to 6.0 ns before the filter
+*      (about 1.5 pF), 14.9 ns at ff_cold to 22.0 ns at ss_cold with it (bias bench ten_ns), so the
+*      filter adds 10.6 to 17.1 ns, inside the plan's 20 ns for a tail-gate filter (architecture,
+*      start-up). The first CT, 800 um2 (7.5 pF in all, 45.5 dB, 0.084 nA/rtHz at tt), added up to
+*      27 ns (ten_ns 32.1 ns at ss_cold). The start-up follows (startup bench t90, EN to 90 % of the
+*      final amplitude: 12 to 15 ns before the filter; with it 23.3 ns at tt, 17.2 (ff_cold) to
+*      29.7 ns (ss_hot), against 150 ns).
+XRT TD TAILG VSS sky130_fd_pr__res_high_po W=0.35 L=4000
+XCT VSS TAILG VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=5.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+
+* ---- bypass across RT: a transmission gate, on while EN is low and for the window after EN rises.
+*      XBN (nfet, gate BYP, W = 2) passes TAILG's low voltages at the start of the charge; XBP
+*      (pfet_01v8_lvt, gate BYPB) passes the high end, where the nfet's body-biased Vgs (VDD - 1.0 V)
+*      leaves it nearly off. XBP W = 32 (four 8 um fingers, L = 0.35, the lvt's least): about 0.4 kOhm
+*      at Vsg 1 V (by hand), which with the diode's 1/gm (0.5 kOhm) settles TAILG on TD within a few ns
+*      once the charge is done, so that TAILG has settled before the bypass opens (tail within 0.04 %
+*      of its DC current 15 ns before the opening: bias bench tail_preopen_pct, -0.038 % at
+*      ss_hot_rclow to +0.019 % at ff_cold). With XBP W = 8 (and the first CT) the time constant was
+*      about 12 ns and the tail still 0.3 % low at the opening (scratch transient at tt). XBN W = 4
+*      left a step of -0.26 % (trim 4) to -0.42 % (trim 0) at ff_cold, where VDD = 1.98 V gives the
+*      nfet channel charge to inject; W = 2 leaves -0.12 and -0.20 % (scratch transients, five
+*      corners). XBD: a dummy pfet of half XBP's width with source and drain on TAILG, gated by BYP (the
+*      complement of XBP's gate): when the bypass opens it takes up the half of XBP's channel charge and
+*      the gate overlap that would land on TAILG.
+*      The step left on TAILG by the opening (bias bench tailg_step_mv and tail_step_pct, trim 4, 30 ns
+*      after the opening against 15 ns before): +0.28 mV, +0.12 % of the tail current at tt; -0.23 mV,
+*      -0.12 % (ff_cold) to +0.66 mV, +0.23 % (ss_hot_rclow); at trims 0 and 7 -0.20 to +0.23 %, and
+*      during the edges the tail current moves 0.8 to 1.9 % for a few ns (scratch transients of this
+*      bench's circuit, five corners, trims 0, 4 and 7). The step decays through RT with the filter's
+*      time constant, 19.0 us at tt, 16.3 (ss_hot_rclow) to 21.9 us (ff_cold) (tailg_tau_us): the
+*      worst 0.23 % is under 0.01 % after 3.1 time constants, about 50 us.
+XBN TD BYP TAILG VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBP TD BYPB TAILG VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XBD TAILG BYP TAILG VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* ---- bypass timer: EN_ON charges ED through RD (res_high_po, 370 um of W = 0.35: about 370 kOhm) into
+*      CD (MIM 15 x 15 um, about 0.5 pF), tau about 0.18 us; the first inverter's threshold (about VDD/2)
+*      ends the window at 0.6 to 0.7 tau. XRS resets ED at once when EN falls (EN_OFF), so that the
+*      bypass is on again within a few ns and a restart after a short off-phase gets the whole window.
+*      Window, EN's 50 % point to BYP falling through VDD/2 (bias bench bypass_open_ns): 119 ns at tt,
+*      103 (ss_hot_rclow), 110 (ff_cold), 132 (ss_hot), 148 ns (ss_cold). With the bypass held on, the
+*      tail is within 0.08 % of its DC current 70 ns after EN at trims 0, 4 and 7 at ss_hot_rclow and
+*      ss_cold (scratch transients of this bench's circuit); what remains (0.02 to 0.05 % at 95 ns) is
+*      VCP and PG settling, as in the unfiltered block. The first timer (RD 300 um: 84 to 121 ns), with
+*      the first CT, opened at trim 0, ss_hot_rclow with the tail 0.43 % low.
+*      The resistor and MIM corners move it together (res low and cap low the shortest). Three inverters:
+*      the first (nfet 0.42, pfet 0.84 um) squares ED's slow ramp, the next two (1 and 2 um) drive BYPB
+*      (XBP, about 0.1 pF of gate) and BYP (XBN and XBD) with sharp edges.
+XRD EN_ON ED VSS sky130_fd_pr__res_high_po W=0.35 L=370
+XCD ED VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XRS ED EN_OFF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIP3 BYPS ED VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIN3 BYPS ED VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIP4 BYPB BYPS VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIN4 BYPB BYPS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP5 BYP BYPB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIN5 BYP BYPB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- BUFB: 2 fingers (22.5 uA), switched with EN like the base branch, into an nfet diode of W = 2,
 *      L = 0.5 (11.25 uA/um: sizing/bias.spice tt, nfet W = 2 L = 0.5: gm/ID 8.7 at 11.1 uA/um, Vgs

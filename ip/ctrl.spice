@@ -38,10 +38,12 @@ XNS0 SW0 SWB0 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd
 XCP0 VDD SW0 VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCN0 VSS SW0 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* ---- enable: EN_OFF = not EN (drives the small pulldowns on TAILG and BUFB and the pfet source
-*      switches of the base and BUFB branches: about 208 um of pfet gate, EN to 90% tail 4.3 to 6.0 ns
-*      over the corners, bias bench), EN_ON = not EN_OFF (a port of the bias block, which the present
-*      bias does not use: it loads only this inverter's output)
+* ---- enable: EN_OFF = not EN (drives the small pulldowns on the TAILG diode's node and BUFB, the
+*      bias block's timer reset and the pfet source switches of the base and BUFB branches: about 208 um
+*      of pfet gate), EN_ON = not EN_OFF (the bias block's TAILG-filter bypass timer: 370 kOhm of
+*      res_high_po into 0.5 pF, a few uA at EN's edge, which this W = 2 / 1 um inverter drives within
+*      a nanosecond against the timer's 0.18 us; EN to 90% tail 14.9 to 22.0 ns over the corners with
+*      the filter, `signoff sim signoff/giltune.toml bias --corner C`)
 XPEF EN_OFF EN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNEF EN_OFF EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPEO EN_ON EN_OFF VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

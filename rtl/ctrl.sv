@@ -11,9 +11,11 @@
 //              VSS: high puts bit k's MIM units across the tank (code 7 all on, the lowest band).
 //   SWB[k]     the gate of each bit-k unit's nfet that holds the switch nodes at VMID while the bit is
 //              off.
-//   EN_OFF     the small nfets that ground TAILG and BUFB while EN is low, and the gates of the pfet
-//              source switches of the base (6 unit) branch into TAILG and of the BUFB branch.
-//   EN_ON      a port of the bias block that the present bias does not use.
+//   EN_OFF     the small nfets that ground the TAILG diode's node and BUFB while EN is low, the reset
+//              of the bias block's bypass timer, and the gates of the pfet source switches of the base
+//              (6 unit) branch into the TAILG diode and of the BUFB branch.
+//   EN_ON      the bias block's timer that holds the TAILG filter's bypass on for about 0.1 us after
+//              EN rises.
 //   TRIM_ON[k] the bias block's local inverter ahead of trim branch k's pfet source switch: the 45 uA
 //              x 2^k branch into TAILG (tail 0.45 mA x (6 + code) with EN high, off with EN low).
 module ctrl (
