@@ -2,8 +2,11 @@
 
 Every input is a simulated quantity that model/bench.py takes from ngspice at one corner: the coil's
 three-port Z, the tank's admittance outside the coil at each band code and VTUNE, the amplitude from a
-transient, the large-signal admittance from a driven transient, and noise densities from .noise at the
-pair's bias point. Nothing here is fitted to the transient that model_freq is checked against.
+transient, the large-signal admittance from a driven transient, the varactor gate node's small-signal
+share of the tank's swing against VTUNE and the gate's DC, the tank's waveform (fundamental and
+common-mode second harmonic) from oscillator transients at two tail currents, and noise densities from
+.noise at the pair's bias point. Nothing here is fitted to the transient that model_freq is checked
+against.
 
 Conventions: f in Hz, w = 2 pi f; admittances and capacitances are differential (across TANKP-TANKN,
 so C is half a side's capacitance); A is the differential peak amplitude; noise densities are one-sided
@@ -13,6 +16,7 @@ import math
 
 import numpy as np
 import skrf
+from scipy.interpolate import CubicSpline
 
 K_BOLTZMANN = 1.380649e-23
 
@@ -122,6 +126,82 @@ def overlap(bands):
     return shares[k], k, shares
 
 
+# ---------------------------------------------------------------- AM-PM: the varactor branch in large signal
+# Each side's varactor branch is the coupling capacitance C_m (MIM and the wiring beside it) from the
+# tank node to the gate node, whose capacitance to AC ground C_g(x) (the varactor's gate, its channel
+# and n-well at VTUNE and VDD, and the gate's wiring) depends on the gate's voltage x about its DC point.
+# The gate is biased through 2 MOhm (a corner near 15 kHz), so over an RF period, and at a 1 MHz offset
+# too, it holds its charge: the swing that moves the frequency is that of a charge-conserving
+# capacitive divider, whose mean moves with the amplitude (Hegazi and Abidi, "Varactor characteristics,
+# oscillator tuning curves, and AM-FM conversion", IEEE JSSC 2003, take the describing function of a
+# varactor on the tank; here it is taken through the divider).
+def coupling_c(k, c_d):
+    """The coupling capacitance C_m from the small-signal grid of one code: the gate node carries the
+    share k = C_m / (C_m + C_g) of the tank node's swing, the branch's capacitance is C_m (1 - k), so the
+    differential capacitance C_d = C_0 - (C_m / 2) k is linear in k (C_0 the rest of the tank and C_m / 2).
+    Least squares over the grid; returns (C_m, C_0, rms residual)."""
+    k, c_d = np.asarray(k, float), np.asarray(c_d, float)
+    m = np.vstack([np.ones_like(k), -k / 2]).T
+    (c0, cm), *_ = np.linalg.lstsq(m, c_d, rcond=None)
+    return float(cm), float(c0), float(np.sqrt(np.mean((m @ [c0, cm] - c_d) ** 2)))
+
+
+def gate_c(k, c_m):
+    """The gate node's capacitance to AC ground from its share k of the tank's swing: C_m (1 - k) / k."""
+    k = np.asarray(k, float)
+    return c_m * (1 - k) / k
+
+
+def varactor_branch(x, c_g, c_m, v1, v2=0.0, n=128):
+    """One side's varactor branch driven by its tank node's swing v(th) = v1 cos th + Re(v2 e^{2j th})
+    about the DC point (v1 the fundamental, a side's peak; v2 the common-mode second harmonic, complex,
+    relative to the fundamental's phase). The gate node holds its charge:
+        C_m (x - v) + Q_g(x) = 0,   Q_g(x) = int_0^x C_g,
+    solved at each of n phases (c_g sampled against x, a cubic spline between samples). The tank side
+    carries q = C_m (v - x). Returns
+      c1: the differential fundamental capacitance, half a side's 2 <q cos th> / v1 (the describing
+          function; a constant C_g gives C_m C_g / (C_m + C_g) / 2);
+      q2: a side's second harmonic of q, 2 <q e^{-2j th}> (both sides alike: a common-mode charge);
+      x_mean, x1, x_peak: the gate's mean shift, fundamental swing and largest excursion.
+    Raises ValueError if the gate swings beyond the sampled x."""
+    x = np.asarray(x, float)
+    sp = CubicSpline(x, np.asarray(c_g, float))
+    qg = sp.antiderivative()
+    q0 = qg(0.0)
+    th = np.linspace(0.0, 2 * np.pi, n, endpoint=False)
+    v = v1 * np.cos(th) + (v2 * np.exp(2j * th)).real
+    xs = v * c_m / (c_m + sp(0.0))
+    for _ in range(60):
+        step = (c_m * (xs - v) + qg(xs) - q0) / (c_m + sp(xs))
+        xs = xs - step
+        if np.max(np.abs(step)) < 1e-12:
+            break
+    else:
+        raise ValueError("the varactor branch's charge balance did not converge")
+    if xs.min() < x[0] or xs.max() > x[-1]:
+        raise ValueError(f"the gate swings from {xs.min():.3f} to {xs.max():.3f} V, beyond the sampled "
+                         f"{x[0]:.2f} to {x[-1]:.2f} V")
+    q = c_m * (v - xs)
+    return {"c1": float(np.mean(q * np.cos(th)) / v1), "q2": complex(2 * np.mean(q * np.exp(-2j * th))),
+            "x_mean": float(np.mean(xs)), "x1": float(abs(2 * np.mean(xs * np.exp(-1j * th)))),
+            "x_peak": float(np.max(np.abs(xs)))}
+
+
+def dfdi_of_c(f0, b_slope, c_up, c_dn, di):
+    """A capacitance dC added across the tank moves its resonance by df = -f0 dC / (dB/dw) (the
+    susceptance w dC over its slope; -f0 dC / 2C for an ideal tank): from the capacitances at the tail
+    current +- di, df/dI = -f0 (c_up - c_dn) / (2 di dB/dw)."""
+    return -f0 * (c_up - c_dn) / (2 * di * b_slope)
+
+
+def rest_fit(vt, rest, feat):
+    """The part of the AM-PM sensitivity outside the varactor branch at three tuning voltages of a code,
+    carried over the code's tuning range as a + b vt + rho feat (feat: the varactor branch's common-mode
+    second-harmonic charge there, which the pair meets as a common-mode voltage). Returns (a, b, rho)."""
+    m = np.vstack([np.ones(3), np.asarray(vt, float), np.asarray(feat, float)]).T
+    return tuple(float(c) for c in np.linalg.solve(m, np.asarray(rest, float)))
+
+
 # ---------------------------------------------------------------- phase noise
 def pn_white(s_i, b_slope, amp, df):
     """A differential current noise density s_i (A^2/Hz) across the tank, half of it in phase:
@@ -154,8 +234,9 @@ def s_i_tail_2f0(s_it, h):
 
 
 def pn_am_pm(s_it_lf, dfdi, df):
-    """The tail's low-frequency current noise moves the amplitude and, through the amplitude's pull on
-    the pair's and varactors' capacitance, the frequency: s_f = (df/dI)^2 s_it."""
+    """The tail's low-frequency current noise moves the amplitude, the tank's waveform and so the
+    frequency (the varactor branch's and the pair's capacitance, the harmonics' share):
+    s_f = (df/dI)^2 s_it."""
     return pn_fm(dfdi ** 2 * s_it_lf, df)
 
 

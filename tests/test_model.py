@@ -95,3 +95,81 @@ def test_gate_noise_split():
 
 def test_tail_commutation():
     assert gm.s_i_tail_2f0(1.0, 1.0) == pytest.approx(1 / np.pi ** 2)
+
+
+def test_describing_function_slope():
+    # C(v) = v^2 about 0: C1(a) = a^2 / 4, so dC1/da = a / 2 (the amplitude's pull on a varactor).
+    v = np.linspace(-2, 2, 801)
+    a, h = 0.6, 1e-3
+    d = (gm.describing_c(v, v ** 2, 0.0, a + h) - gm.describing_c(v, v ** 2, 0.0, a - h)) / (2 * h)
+    assert d == pytest.approx(a / 2, rel=1e-3)
+
+
+X = np.linspace(-0.6, 0.6, 13)
+CM = 2.6e-12
+
+
+def test_varactor_branch_linear():
+    # A constant gate capacitance: a linear divider. The branch is C_m C_g / (C_m + C_g) a side, the gate
+    # swings by the share C_m / (C_m + C_g), its mean does not move, and a common-mode second harmonic
+    # passes as the same series capacitance's charge.
+    cg = 3.0e-12
+    cs = CM * cg / (CM + cg)
+    r = gm.varactor_branch(X, np.full_like(X, cg), CM, 0.55, 0.04 - 0.03j)
+    assert r["c1"] == pytest.approx(cs / 2, rel=1e-9)
+    assert r["x1"] == pytest.approx(0.55 * CM / (CM + cg), rel=1e-9)
+    assert r["x_mean"] == pytest.approx(0.0, abs=1e-12)
+    assert r["q2"] == pytest.approx(cs * (0.04 - 0.03j), rel=1e-9)
+
+
+def test_varactor_branch_charge_shift():
+    # C_g = c0 + c1 x: the charge balance C_m (x - v) + c0 x + c1 x^2 / 2 = 0 moves the gate's mean by
+    # -c1 k^2 v1^2 / (4 (C_m + c0)), k = C_m / (C_m + c0), to second order in the swing.
+    c0, c1, v1 = 3.0e-12, 1.0e-12, 0.05
+    k = CM / (CM + c0)
+    r = gm.varactor_branch(X, c0 + c1 * X, CM, v1)
+    assert r["x_mean"] == pytest.approx(-c1 * k ** 2 * v1 ** 2 / (4 * (CM + c0)), rel=2e-2)
+
+
+def test_varactor_branch_is_describing_function_on_a_stiff_coupling():
+    # With C_m much larger than C_g the gate follows the tank: the branch tends to the describing
+    # function of C_g itself (half of it, differential), and its slope against the swing to dC1/da.
+    cg = 2e-12 + 1e-12 * X ** 2
+    cm = 1e4 * 3e-12
+    v = np.linspace(-0.6, 0.6, 1201)
+    for a in (0.2, 0.4):
+        c1 = gm.varactor_branch(X, cg, cm, a)["c1"]
+        assert c1 == pytest.approx(gm.describing_c(v, 2e-12 + 1e-12 * v ** 2, 0.0, a) / 2, rel=1e-3)
+    h = 1e-3
+    d = (gm.varactor_branch(X, cg, cm, 0.4 + h)["c1"] - gm.varactor_branch(X, cg, cm, 0.4 - h)["c1"]) / (2 * h)
+    assert d == pytest.approx(1e-12 * 0.4 / 2 / 2, rel=2e-3)
+
+
+def test_varactor_branch_out_of_range():
+    with pytest.raises(ValueError):
+        gm.varactor_branch(X, np.full_like(X, 1e-12), 1e-9, 0.9)
+
+
+def test_coupling_c():
+    k = np.linspace(0.34, 0.51, 29)
+    c_d = 2.17e-12 - CM / 2 * k
+    cm, c0, res = gm.coupling_c(k, c_d)
+    assert cm == pytest.approx(CM, rel=1e-9)
+    assert c0 == pytest.approx(2.17e-12, rel=1e-9)
+    assert res < 1e-20
+    assert gm.gate_c(CM / (CM + 3e-12), CM) == pytest.approx(3e-12, rel=1e-12)
+
+
+def test_dfdi_of_c_ideal_tank():
+    # An ideal tank's resonance against C: df/dC = -f0 / (2 C); dB/dw = 2 C.
+    dc, di = 1e-15, 1e-3
+    f = lambda c: 1 / (2 * math.pi * math.sqrt(L * c))
+    exact = (f(C + dc) - f(C - dc)) / (2 * di)
+    assert gm.dfdi_of_c(F0, 2 * C, C + dc, C - dc, di) == pytest.approx(exact, rel=1e-6)
+
+
+def test_rest_fit():
+    vt, feat = [0.2, 0.95, 1.6], [1.2e-15, -26e-15, -0.8e-15]
+    a, b, rho = -9.2e9, -0.85e9, -1.3e23
+    rest = [a + b * v + rho * q for v, q in zip(vt, feat)]
+    assert gm.rest_fit(vt, rest, feat) == pytest.approx((a, b, rho), rel=1e-9)
