@@ -578,13 +578,112 @@ class Sheet:
                 need(isinstance(f.get(k), (int, float)), f"RUN/spec/model/{c}/model.json: figures has no {k}")
             rows.append([c, num(f["pn_dbc"]), f"{int(f['pn_worst_code'])}, {f['pn_worst_vtune_v']:.2f} V"] +
                         [num(f[k]) for k in keys])
-        return out + [f"![Phase noise against VTUNE](plots/{PLOT_PREFIX}pn_vtune.png)", "",
+        out += [f"![Phase noise against VTUNE](plots/{PLOT_PREFIX}pn_vtune.png)", ""]
+        out += self.noise_checks()
+        return out + [
                 "Model estimate from .noise at 1 MHz against VTUNE for band codes 0, 4 and 7 at tt (model "
                 "bench, RUN/spec/model/tt/model.json); dotted: the phase_noise limit and the "
                 "phase_noise_typ stretch limit.", "",
                 "The worst point at each corner (model estimate from .noise, 1 MHz, dBc/Hz; model bench):", ""] + \
             table(["corner", "worst", "code, VTUNE", "white", "gates", "tail 2f0", "AM-PM", "code 4, 0.9 V"],
                   rows)
+
+    def noise_checks(self):
+        """The tail's AM-PM sensitivity over the grid (review M1), the injection check of the
+        conversions (M2) and the FoM at tt, where model.json holds them."""
+        out = []
+        rows = []
+        for c in self.corners:
+            tun = self.models[c]["tuning"]
+            if not all("dfdi_mhz_per_ma" in tun[k] for k in tun):
+                continue
+            worst = max(((v, int(k), tun[k]["vtune"][i]) for k, t in tun.items()
+                         for i, v in enumerate(t["dfdi_mhz_per_ma"])))
+            f = self.models[c]["figures"]
+            need(isinstance(f.get("dfdi_mhz_per_ma"), (int, float)),
+                 f"RUN/spec/model/{c}/model.json: figures has no dfdi_mhz_per_ma")
+            rows.append([c, num(worst[0]), f"{worst[1]}, {worst[2]:.2f} V", num(f["dfdi_mhz_per_ma"])])
+        if rows:
+            out += ["The tail's AM-PM sensitivity |df/dI| over the whole grid (model bench, every code and "
+                    "VTUNE on the 0.05 V grid: the varactor branch's describing function plus a rest "
+                    "fitted at three VTUNE a code; review M1), MHz/mA:", ""]
+            out += table(["corner", "largest over the grid", "code, VTUNE", "at the phase-noise worst point"], rows)
+            out += [""]
+        inj = self.models["tt"].get("inject")
+        mf = self.models["tt"]["figures"]
+        if inj is None:
+            out += ["The injection check (review M2) is not in this run: RUN/spec/model/tt/model.json has no "
+                    "`inject`.", ""]
+        else:
+            for k in ("inj_ampm_20m_mhz_per_ma", "inj_ampm_40m_mhz_per_ma", "inj_ampm_model_mhz_per_ma",
+                      "inj_ampm_20m_db", "inj_ampm_40m_db", "inj_white_20m_db", "inj_white_40m_db",
+                      "inj_white_20m_offset_mhz", "inj_white_40m_offset_mhz", "inj_code", "inj_vtune_v"):
+                need(isinstance(inj.get(k), (int, float)), f"RUN/spec/model/tt/model.json: inject has no {k}")
+            out += [f"Injection check of the estimate's conversions at tt, at its worst point (band code "
+                    f"{int(inj['inj_code'])}, VTUNE {inj['inj_vtune_v']:.2f} V; model bench, model/inject.py; "
+                    "transients of the whole VCO with a small deterministic injection, read from the zero "
+                    "crossings). AM-PM: a current of 5% of the tail at the common source; white: a tone across "
+                    "the tank whose quadrature half moves the phase by I / (B' A dw). The rows inject_ampm "
+                    "and inject_white judge the lower offset within 2 dB.", ""]
+            out += table(["conversion", "offset", "transient", "model", "transient against model"],
+                         [["AM-PM |df/dI|", "20 MHz", f"{num(inj['inj_ampm_20m_mhz_per_ma'])} MHz/mA",
+                           f"{num(inj['inj_ampm_model_mhz_per_ma'])} MHz/mA", f"{num(inj['inj_ampm_20m_db'], 3)} dB"],
+                          ["AM-PM |df/dI|", "40 MHz", f"{num(inj['inj_ampm_40m_mhz_per_ma'])} MHz/mA",
+                           f"{num(inj['inj_ampm_model_mhz_per_ma'])} MHz/mA", f"{num(inj['inj_ampm_40m_db'], 3)} dB"],
+                          ["white (phase modulation)", f"{num(inj['inj_white_20m_offset_mhz'])} MHz", "", "",
+                           f"{num(inj['inj_white_20m_db'], 3)} dB"],
+                          ["white (phase modulation)", f"{num(inj['inj_white_40m_offset_mhz'])} MHz", "", "",
+                           f"{num(inj['inj_white_40m_db'], 3)} dB"]])
+            out += [""]
+        if "fom_dbc" in mf:
+            out += [f"Figure of merit at tt with the row's figure: {num(mf['fom_dbc'])} dBc/Hz (the worst point's "
+                    "phase noise and frequency, the IP's power there at trim 4; row fom_goal).", ""]
+        return out
+
+    def s_supply(self):
+        """The supply's fast path (review M4): the supply bench at every corner, and the model's
+        supply term and the supply noise density the IP needs."""
+        logs = sorted(glob.glob(os.path.join(self.run, "spec", "supply", "*", "post.log")))
+        if not logs:
+            return ["Not in this run: no RUN/spec/supply/ folder (benches/supply.spice)."]
+        keys = [f"dfdv_c{c}_{f}_mhz_per_v" for c in (0, 4) for f in ("10k", "100k", "1m", "10m")] + \
+               [f"static_c{c}_mhz_per_v" for c in (0, 4)] + [f"kvco_c{c}_1m_mhz_per_v" for c in (0, 4)] + \
+               [f"kvco_static_c{c}_mhz_per_v" for c in (0, 4)] + ["gate_corner_c0_khz"]
+        rows, krows, have = [], [], []
+        for c in self.corners:
+            if not os.path.exists(os.path.join(self.run, "spec", "supply", folder(c), "post.log")):
+                continue
+            have.append(c)
+            f, _ = self.fig("supply", c, keys)
+            for code in (0, 4):
+                rows.append([c, code] + [num(f[f"dfdv_c{code}_{x}_mhz_per_v"]) for x in ("10k", "100k", "1m", "10m")] +
+                            [num(f[f"static_c{code}_mhz_per_v"])])
+            mf = self.models[c]["figures"]
+            krows.append([c, f"{num(f['kvco_c0_1m_mhz_per_v'])} / {num(f['kvco_static_c0_mhz_per_v'])}",
+                          f"{num(f['kvco_c4_1m_mhz_per_v'])} / {num(f['kvco_static_c4_mhz_per_v'])}",
+                          num(f["gate_corner_c0_khz"]),
+                          num(mf["ksup_c0_v0p9_mhz_per_v"]) if "ksup_c0_v0p9_mhz_per_v" in mf else "",
+                          num(mf["supply_noise_max_nv_rthz"]) if "supply_noise_max_nv_rthz" in mf else "",
+                          num(mf["pn_with_supply_dbc"]) if "pn_with_supply_dbc" in mf else ""])
+        absent = [c for c in self.corners if c not in have]
+        out = ["|df/dVDD| (MHz/V) with the IP's VDD pin and the coil's centre tap moved together, band codes 0 "
+               "and 4, VTUNE 0.9 V, trim 4 (supply bench, RUN/spec/supply/CORNER/post.log): above the varactor "
+               "gates' corner (about 13 kHz) the gates follow VDD through the coupling MIM and the n-well, so "
+               "the pushing a PLL sees at its offsets is several times the static figure (the pushing row's, "
+               "two settled supplies).", ""]
+        out += table(["corner", "code", "10 kHz", "100 kHz", "1 MHz", "10 MHz", "static"], rows) + [""]
+        out += ["The tuning gain a PLL's loop sees (AC, 1 MHz, above the gate network's corner, where VTUNE "
+                "reaches the gates in part too) against the static one (MHz/V, supply bench); and the model's "
+                "supply term (model bench): its bound on |df/dVDD| at 1 MHz at code 0, 0.9 V, the supply noise "
+                "density at 1 MHz that keeps the supply's term 6 dB under the rest of the estimate at every "
+                "grid point (the supply noise the IP needs), and the worst phase noise with that supply noise "
+                "added (model estimate from .noise).", ""]
+        out += table(["corner", "K_VCO code 0: AC / static", "K_VCO code 4: AC / static", "gate corner (kHz)",
+                      "model: |df/dVDD| bound, code 0 (MHz/V)", "supply noise needed (nV/rtHz)",
+                      "L(1 MHz) with it (dBc/Hz)"], krows)
+        if absent:
+            out += ["", f"- supply: not in this run at {', '.join(absent)}."]
+        return out
 
     def s_startup(self):
         import numpy as np
@@ -728,7 +827,7 @@ class Sheet:
                  "tset_ns": ("resettling time after the band step", "ns"),
                  "tr_ns": ("worse restart time of the EN on-phases", "ns"),
                  "ioff_ma": ("supply current with EN low", "mA")}
-        for bench, expect in (("bandstep", ["ss_hot"]), ("encycle", ["tt", "ss_cold"])):
+        for bench, expect in (("bandstep", ["ss_hot"]), ("encycle", self.corners)):
             logs = sorted(glob.glob(os.path.join(self.run, "spec", bench, "*", "post.log")))
             have = [os.path.basename(os.path.dirname(p)) for p in logs]
             if not logs:
@@ -778,9 +877,9 @@ class Sheet:
                 "model estimate from .noise at 1 MHz), each at trim 4's worst point of the tuning grid "
                 f"(band code {self.models['tt']['pn_offset']['code']}, VTUNE "
                 f"{self.models['tt']['pn_offset']['vtune']:.2f} V) with that trim's own tank, noise, "
-                "amplitude, power and AM-PM sensitivity at that point. The phase_noise rows take, at every "
-                "point of the grid, the largest AM-PM sensitivity of three tuning voltages, so trim 4's "
-                "figure here is below the row's. FoM = L - 20 log10(f / 1 MHz) + 10 log10(P / 1 mW).",
+                "amplitude, power and AM-PM sensitivity at that point (the same AM-PM model as the rows', "
+                "on each trim's own transients), so trim 4's line is the phase_noise row's own worst point "
+                "and its FoM the fom_goal row's figure. FoM = L - 20 log10(f / 1 MHz) + 10 log10(P / 1 mW).",
                 ""] + \
             table(["trim", "L(1 MHz) (dBc/Hz)", "power (mW)", "f (GHz)", "FoM (dBc/Hz)"], rows)
 
@@ -792,6 +891,7 @@ class Sheet:
             ("2. Every row at every corner", self.s_rows),
             ("3. Tuning curves", self.s_tuning),
             ("4. Phase noise (model estimate from .noise)", self.s_noise),
+            ("Supply's fast path and the AC tuning gain", self.s_supply),
             ("5. Start-up", self.s_startup),
             ("6. The core's layout", self.s_layout),
             ("7. Power by block and supply current with EN low", self.s_power),

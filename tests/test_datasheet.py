@@ -147,7 +147,24 @@ def test_trims_and_mode_benches_are_shown_when_present(run, tmp_path):
     md = (out / "datasheet.md").read_text()
     assert "| 7 | -119 | 16 | 2.4 | -181 |" in md
     assert "supply current with EN low (tt) | 0.490 mA | encycle, tt (ioff_ma)" in md
-    assert "bandstep: not in this run" in md and "encycle: not in this run at ss_cold" in md
+    assert "bandstep: not in this run" in md
+    assert "encycle: not in this run at ss_hot, ss_cold, ss_hot_rclow, ff_cold" in md
+    assert "Not in this run: no RUN/spec/supply/ folder" in md
+
+
+def test_supply_bench_is_shown_when_present(run, tmp_path):
+    figs = {f"dfdv_c{c}_{f}_mhz_per_v": v for c in (0, 4) for f, v in (("10k", 140), ("100k", 220), ("1m", 235), ("10m", 237))}
+    figs.update({"static_c0_mhz_per_v": 50, "static_c4_mhz_per_v": 29, "kvco_c0_1m_mhz_per_v": 217,
+                 "kvco_c4_1m_mhz_per_v": 140, "kvco_static_c0_mhz_per_v": 287, "kvco_static_c4_mhz_per_v": 186,
+                 "gate_corner_c0_khz": 12.8})
+    put(str(run / "spec" / "supply" / "tt" / "post.log"), "".join(f"{k} = {v}\n" for k, v in figs.items()))
+    out = tmp_path / "out"
+    r = sheet(run, out)
+    assert r.returncode == 0, r.stderr
+    md = (out / "datasheet.md").read_text()
+    assert "| tt | 0 | 140 | 220 | 235 | 237 | 50 |" in md
+    assert "| tt | 217 / 287 | 140 / 186 | 12.8 |" in md
+    assert "supply: not in this run at ss_hot, ss_cold, ss_hot_rclow, ff_cold" in md
 
 
 @pytest.mark.parametrize("missing", ["spec/values.csv", "report.json", "spec/model/ff_cold/model.json",

@@ -91,6 +91,32 @@ run that made it. Newest at the end of each block's list.
 10. **Cascode headroom is thin at ss_hot, trim 7** (TAILG at 1.14 V with L = 1 leaves the cascode 20 mV
     above its saturation voltage; the tail 2.3% low there, within the 10% budget). Not fixed: doubling
     the cascodes and raising VCP gained only 0.5%.
+11. **The TAILG filter's bypass was too weak (review M3).** With the bypass pfet at W = 8 and its nfet at
+    W = 2, TAILG trailed the diode's node with a time constant of about 12 ns and the tail was 0.3% low
+    when the bypass opened, an error that the filter's time constant (tens of microseconds) would then
+    have held. Cause: near 1 V the nfet's body-biased Vgs (VDD - 1.0 V) leaves it nearly off, so the pfet
+    alone carries the last of the charge. Fix: the pfet W = 32 (four 8 um fingers) and a half-width dummy
+    pfet on TAILG for its charge injection; the tail is within 0.04% of its DC value 15 ns before the
+    opening at every corner (bias bench tail_preopen_pct, `signoff sim signoff/giltune.toml bias
+    --corner C`, five corners).
+12. **The bypass window was too short at the fast corner.** The first timer (300 um of res_high_po: 84 to
+    121 ns) opened with the tail 0.43% low at trim 0, ss_hot_rclow, the slowest charge (270 uA into the
+    filter's capacitance) while VCP and PG still settled. Fix: 370 um, a window of 103 to 148 ns.
+13. **The filter's capacitor overran the plan's start-up budget.** 800 um2 (7.5 pF on TAILG in all) gave
+    45.5 dB at 1 MHz and 0.084 nA/rtHz of tail noise at tt but added up to 27 ns to EN-to-tail (ten_ns
+    32.1 ns at ss_cold) against the plan's 20 ns for a tail-gate filter. Fix: 440 um2 (4.8 pF in all):
+    it adds 10.6 to 17.1 ns, at 40 to 43 dB and 0.089 nA/rtHz (bias bench, five corners).
+14. **Charge injection at ff_cold.** A bypass nfet of W = 4 left a step of -0.26% (trim 4) to -0.42%
+    (trim 0) of the tail current when it opened (1.98 V gives it channel charge). Fix: W = 2; the steps
+    are -0.20 to +0.23% over the corners and trims and decay with the filter's 16 to 22 us.
+15. **Two traps of ngspice's control language in the bias bench.** A `>` inside `let` is read as output
+    redirection (a stray file was written and the vector left undefined), and an `if` on an undefined
+    vector takes its else branch, so a check written "if bad ... else print" printed -1e9 as a figure;
+    and `e` is a built-in constant, so `let e = ...` does nothing. Fix: `gt` and `lt` inside `let`, and
+    every check written as the condition for a good figure with `error:` in its else branch.
+16. **Open: the second EN start is 1.2 to 2.6 ns slower than the first** at every corner (encycle bench),
+    although the tail current restarts identically (a scratch transient of the bias bench's circuit);
+    the cause lies in the tank's state and was not found. Both starts are far inside 150 ns.
 
 ## Peak terminal voltage (row peak_voltage, reported against 1.98 V)
 
@@ -267,7 +293,106 @@ the specification that the model measured unmet (three recorded attempts, then p
    tt), and the bias block's 0.32 nA/rtHz of tail noise at 1 MHz (the TAILG diode's flicker noise the
    most) gives -115.0 dBc/Hz of the total -114.0 at tt (white -122.3, gates -127.3, tail at 2 f0
    -141.5). The specification's -108 is met at every corner; the stretch row's -114 at tt is met by
-   0.02 dB only.
+   0.02 dB only. (Since then: item 6, the sensitivity over the whole grid,
+   which made it worse, and the TAILG filter, item 10 and the bias block's item 11.)
+
+6. **The AM-PM sensitivity was taken where it is least (review M1).** The rows took df/dI from +-10%
+   tail transients at three VTUNE around code 0's tuning-gain peak (7.93 MHz/mA at tt) and applied it
+   everywhere. Direct transients at tt, code 0 read 9.72 MHz/mA at 0.2 V, 4.82 at 0.95 V and 10.37 at
+   1.6 V: the tuning-gain peak is the least, the flat ends the most. Cause: most of df/dI is outside the
+   varactor (the pair's capacitance and a third harmonic that doubles, 1.0 to 2.1% of the fundamental,
+   over +-10% tail); near the C-V step the varactor branch and the pair's answer to the varactors'
+   common-mode second harmonic lower it. The suggested route alone, df/dA from the varactor's
+   describing function times dA/dI, carries only about +-2 of about 10 MHz/mA, and a derivative of
+   the driven runs read about 3 MHz/mA low. Fix: df/dI at every grid point, the varactor branch's
+   charge-conserving describing function on the gate's own C-V (measured at every grid VTUNE with the
+   gate's DC moved by -0.6 to 0.6 V) plus a rest fitted at three VTUNE a code (both ends and the
+   tuning-gain peak) as a + b VTUNE + rho Re(q2); against direct +-10% transients at points not fitted
+   (code 0 at 0.45 and 0.65 V, code 4 at 1.15 V, code 7 at 0.65 V, five corners) the model is 0 to 17%
+   high at code 0, where every corner's worst point lies, and up to 17% low where the values are small.
+   The trim table takes the same model. With the tail noise as it was (before the TAILG filter) the new
+   grid gave -112.1 dBc/Hz at tt against -114.0 (`signoff sim signoff/giltune.toml model --corner tt`).
+7. **The pair's gate resistance was loss only (M1).** Its 12.4 Ohm a device was carried as a DC-blocked
+   shunt, so its noise 4kT Rg gm^2 was missing. Fix: in the model's noise runs a netlist copy puts it in
+   series with each pair gate (values and tc1 read from benches/core_wires.spice) and the shunts are
+   left out, so the loss is counted once: 21% of the white noise at tt, code 4, 0.9 V (17 to 28% over
+   the corners), about +1 dB on the white part. The buffer's input gates add about 0.1%: left out.
+8. **Transients after the first in one deck drifted once TAILG was filtered.** With `alter` and no
+   `reset`, each later transient of a deck started from a drifting state (code 4, 1.6 V, tt: the peak
+   fell from 0.93 to 0.67 V) and failed the settle check; the cause was not isolated. Fix: `alterparam`
+   and `reset` before every transient.
+9. **The 8 ps step reads |df/dI| 7% low at code 7, 1.6 V** and the transistor frequency about 0.09% low
+   against a 4 ps step (ff_cold). Not fixed: halving the step costs about a third more time, and the
+   worst points lie at code 0, where the 8 ps step reads 1% high.
+10. **The goal rows (pn_goal -120 at every corner, pn_goal_typ -122 at tt, fom_goal -180 at tt) are
+    missed after three attempts** (`signoff sim signoff/giltune.toml model --corner C`, five corners):
+    - attempt 1, the TAILG filter (bias block, item 11 of its list): the tail's noise at 1 MHz 0.32 to
+      0.089 nA/rtHz at tt; with the corrected AM-PM model the estimate went from -112.1 to -119.17
+      dBc/Hz at tt (AM-PM -123.8, white -121.0 at code 0, 0.50 V), -117.76 at ss_hot_rclow (white
+      -118.4 at code 0, 0.25 V), -120.03 at ss_cold, -120.41 at ff_cold; FoM -177.7 at tt. Adopted.
+      After it the white part (85% of it the pair's noise at its bias point, 21% of the white the pair's
+      gate resistance at code 4) sets the worst corner;
+    - attempt 2, more amplitude from more tail current, evaluated by the model's trim table at the
+      worst point (tt): trim 7 (+30% tail) -119.81 dBc/Hz at 14.4 mW (FoM -177.4), trim 0 -119.39 at
+      8.2 mW (FoM -179.5): at code 0 the amplitude is near its voltage limit, so current buys little
+      phase noise and FoM gets worse; the binding rows stay at trim 4, so nothing was changed;
+    - attempt 3, the pair's noise over the cycle: a quasi-static scan of the pair's bias states over one
+      period (the tank held at VDD +- A cos(theta)/2 by DC-only sources, .noise at f0 at 24 phases,
+      weighted by the tank's impulse sensitivity sin^2 theta; scratch runs at tt, code 0, 0.9 V) gives a
+      cycle-averaged white density within 0.6 dB of the bias point's (3.44 against 3.49e-22 A^2/Hz):
+      the common-source capacitor carries the on device's noise into the tank, so the bias-point
+      figure is not a loose bound. Without the common-source MIM the cycle average fell 0.9 dB, with
+      half of it 0.3 dB, against the 1.6 dB that ss_hot_rclow needs for -120, and the MIM is R8's fix
+      for the tail's 2 f0 noise: not changed.
+    Best figures: -119.17 dBc/Hz at tt, -117.76 at ss_hot_rclow, FoM -177.7 at tt (on
+    signoff/pending). What is left to try is in the core: the pair's gate resistance (shorter fingers,
+    about -0.7 dB on the white part by its 21% share), the tail's own flicker by its area (about 2.5
+    times the gate area halves its power: ip/bias.spice), the tail current's definition.
+
+## Supply bench (benches/supply.spice, benches/supply.py; review M4)
+
+`signoff sim signoff/giltune.toml supply --corner C` runs band codes 0 and 4 at VTUNE 0.9 V, trim 4: AC
+runs from VSUP and from VTUNE to the slow nodes (the varactor gates, bit 0's switch nodes, VBV, VMID,
+TAILG), and three transients a code (a base run, and 20 mV steps of VSUP and of VTUNE after 30 ns whose
+DC points differ from the base run's by the step, so that before the step their difference is the static
+figure and after it the step response, the base run taking out the drift that all three share).
+df/dVDD(f) = S0 + Sg xg(f) + Sm xm(f): Sg, the frequency per volt of gate, from the VTUNE step (VTUNE
+acts only through the varactors); S0 and Sm (the bank's off switch nodes) fitted to the static point and
+the step windows; each node's share x(f) from its settled 1 Hz share to its share in the step's first
+20 ns along the AC run's normalised shape.
+
+1. **False operating point in the later runs of one deck.** Without `reset` the operating point started
+   from the previous transient's last state and converged with the gates at 1.8 V and the switch nodes
+   at 3.6 V (tt); the post script read a gate share of -80. Fix: `reset` before every analysis, with
+   each source's DC value altered to its waveform's start.
+2. **`reset` empties the save list and undoes `alter`**: every node was written, 178 MB a run. Fix:
+   `save` and the alters again after each reset.
+3. **`alter @$s[acmag]` with a control variable in the device name did nothing** (an AC run all zeros).
+   Fix: the sources' names written out.
+4. **"Timestep too small" at the stop time**: the VSUP step run at code 4 was voided at 130 ns at ss_hot
+   and ss_hot_rclow (after the 30.1 ns breakpoint the steps grow back to 8 ps and land on 130 ns with a
+   rounding residue of about 1e-23 s). Fix: stop at 130.0004 and 60.0004 ns; all five corners pass.
+5. **The DC point's AC run misreads the oscillating tank at ss_cold**: the gates' share from VSUP was
+   0.82 there against 0.78 in oscillation, so the composed 1 to 10 MHz value overshot the step's own
+   reading by 3%. Fix: the AC run gives only the shape (the corner); the levels come from the step and
+   the settled 1 Hz share.
+6. **A fit of S0, Sg and Sm from the supply step alone was ill-conditioned at ss_cold**, where the slow
+   nodes hardly move within 100 ns: Sg read 135 against 102.6 MHz/V from the VTUNE step. Fix: Sg from
+   the VTUNE step, S0 and Sm fitted.
+7. **The static pushing read 12 to 30 ns after start-up still carries the slow nodes' start-up offsets**
+   (charge held across a nonlinear capacitance), as the pushing bench's does: the settled DC limit
+   differs by -1.7% (tt, code 0) to +2.9% (ss_cold, code 0). The bench prints both (static,
+   static_dc).
+8. **The dynamic pushing is 3 to 5 times the static** (the stretch rows supply_pushing_1m_c0 and
+   _c4 against the static row's 60 MHz/V; pending). At tt, code 0, of the fast 237 MHz/V: the gates
+   following VDD 171 (their 0.71 share, 0.44 of it through the tank's common mode and the coupling MIM,
+   0.27 through the n-well's depletion capacitance and the wiring to VDD), the bank's off switch nodes
+   16, the static part 50 (mostly the n-well's body effect on the varactor). Stepping only the centre
+   tap gave 131 MHz/V, only the n-well 105, only the IP's VDD pin 0.3 (scratch runs at tt). What
+   lowers it, each tried in a scratch run at tt: the n-well fed from VDD through 1 MOhm and 20 pF,
+   136 MHz/V at code 0 with the tuning range unchanged; capacitance from the gates to VSS, which lowers
+   the pushing about as fast as the tuning range (2 pF a side: 116 MHz/V and half the range), which the
+   overlap row cannot pay for; a lower gate resistor, ruled out by its noise (R8).
 
 ## Mode changes (benches/bandstep.spice, benches/encycle.spice, benches/modes.py)
 
