@@ -679,7 +679,7 @@ class Sheet:
                 "grid point (the supply noise the IP needs), and the worst phase noise with that supply noise "
                 "added (model estimate from .noise).", ""]
         out += table(["corner", "K_VCO code 0: AC / static", "K_VCO code 4: AC / static", "gate corner (kHz)",
-                      "model: |df/dVDD| bound, code 0 (MHz/V)", "supply noise needed (nV/rtHz)",
+                      "model: df/dVDD bound, code 0 (MHz/V)", "supply noise needed (nV/rtHz)",
                       "L(1 MHz) with it (dBc/Hz)"], krows)
         if absent:
             out += ["", f"- supply: not in this run at {', '.join(absent)}."]

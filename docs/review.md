@@ -38,3 +38,18 @@ same `signoff run signoff/giltune.toml` on the extracted core, "core run" is
 | L7 | a bench steps BAND while oscillating | band-step bench at ss_hot (benches/bandstep.spice): 3 -> 4 -> 3 and a settled 4 -> 3, both bit orders; binding project row bandstep_alive (least peak >= 0.2 V), stretch row bandstep_settle (<= 150 ns) | signoff run at ss_hot: least peak 0.232 V (settled 4 -> 3), 0.287 and 0.290 V for 3 -> 4 -> 3, resettling within 108 ns; the oscillation never stopped. First 0.190 V: three attempts on VMID, then the bank's bias resistors 100 -> 60 um (docs/design-notes.md, mode changes item 1) |
 | L8 | supply current with EN low reported | EN-cycling bench (benches/encycle.spice) at tt and ss_cold: EN low, on, off, on; binding project row encycle_restart (<= 150 ns), stretch row encycle_en_low_current against 0.5 mA | signoff run: EN-low current 0.492 mA (tt), 0.485 mA (ss_cold) (stretch, shown against 0.5 mA); restarts 12.3 and 12.6 ns (tt), 11.8 and 11.8 ns (ss_cold); a power-down of the reference, VMID and VBV is not built (L8: the next design step) |
 | L9 | one documentation folder | the tree | docs/ only: the second review's cases moved to docs/review-cases.md |
+
+The review of the drawn core, the model, the logic and the datasheet (`../shared/design-review.md`, M1 to
+M7): "signoff run" here is `signoff run signoff/giltune.toml` of RUNSTAMP on the extracted core (SIGNOFF
+PASS); "sim BENCH at C" is `signoff sim signoff/giltune.toml BENCH --corner C`. M5 to M7 belong to the
+next issue (modes and integration) and are open.
+
+| # | fix | shown by | latest result |
+|---|---|---|---|
+| M1 | the tail's AM-PM sensitivity at every point of the 0.05 V grid at every code (the varactor branch's charge-conserving describing function on the gate's own C-V, plus a rest fitted at both tuning ends and the tuning-gain peak of each code), checked against direct +-10% tail transients at points not fitted; the trim table on the same model; the pair's gate resistance in series with each pair gate in the noise runs (the circuit benches' shunt left out there) | model bench at every corner (model.json's `ampm` holds the grid, the fits and the checks); datasheet section 4 | signoff run: the largest \|df/dI\| over the grid 10.37 MHz/mA at tt (code 0, 1.6 V), 10.47 at ss_cold (code 0, 0.75 V); at the review's points (code 0, 0.45 and 0.65 V, tt) the model reads 10.05 and 9.49 against the direct 9.62 and 8.87 MHz/mA (0 to 17% high at code 0 at every corner); the gate resistance makes 17 to 28% of the white noise; with the tail's noise as it was the corrected estimate was -112.1 dBc/Hz at tt (against -114.0), now -119.17 at tt and -117.76 worst (ss_hot_rclow) with the TAILG filter (M3) |
+| M2 | the injection check of the two conversions at tt at the estimate's worst point: a 5%-of-tail current at the common source at 20 and 40 MHz (AM-PM), and a tone across the tank at nominal offsets of 20 and 40 MHz (white, the quadrature half's phase modulation I / (B' A dw)), read from the transients' zero crossings | model bench at tt (model/inject.py); project stretch rows inject_ampm and inject_white (within 2 dB) | signoff run (tt, code 0, VTUNE 0.50 V): AM-PM 9.35 MHz/mA at 20 MHz and 9.18 at 40 MHz against the model's 10.09 (-0.66 and -0.81 dB); white +0.55 dB at 28.9 MHz and +0.36 dB at 48.9 MHz off the carrier; both rows met; equal readings at both offsets show the flat part the 1 MHz estimate uses |
+| M3 | the TAILG filter: 4 MOhm of res_high_po into 4.8 pF (40 to 43 dB at 1 MHz), a bypass on while EN is low and for a self-timed 103 to 148 ns after EN rises; goal rows for the phase noise and FoM | bias bench (tailg_filter_db, tail_noise_na and its split, the bypass's step), startup and encycle benches at every corner; model bench; project stretch rows pn_goal, pn_goal_typ, fom_goal | signoff run: the tail's noise at 1 MHz 0.089 nA/rtHz at tt (0.32 before), 79% of it the tail's own; startup 17.2 to 29.7 ns, EN-cycling restart 17.3 to 32.3 ns at the five corners (150 ns); phase noise -117.76 dBc/Hz worst (ss_hot_rclow), -119.17 at tt, FoM -177.7 at tt: the goal rows (-120, -122, -180) missed after three attempts, on signoff/pending (docs/design-notes.md, model item 10) |
+| M4 | a supply bench (df/dVDD and the tuning gain at 10 kHz to 10 MHz from 20 mV steps in oscillation, static points and AC runs to the slow nodes); the model's supply term (a bound: the static shift plus the tuning gain times the gates' share of VDD above their corner) and the supply noise density that keeps it 6 dB under the rest; the AC tuning gain in the datasheet | sim supply at every corner (in the signoff run); model bench; stretch rows supply_pushing_1m_c0 and _c4 against 60 MHz/V | signoff run: \|df/dVDD\| at 1 MHz 236.5 MHz/V at code 0 (ss_hot), 146.2 at code 4 (tt), against 50 and 29 static; AC tuning gain 0.66 to 0.88 of the static; the model's bound 296 MHz/V at code 0, 0.9 V (tt) and the supply noise the IP needs 2.4 nV/rtHz at 1 MHz at tt (1.5 at ss_cold); the rows missed, on signoff/pending; what would lower it is in docs/design-notes.md, supply bench item 8 |
+| M5 | (next issue) band steps between the end codes and the frequency's recovery | band-step bench | open: the bench runs 3 -> 4 -> 3 at ss_hot only (L7 above) |
+| M6 | (next issue) a power-down under 5 uA | encycle bench | open: with EN low the IP draws 0.49 mA at tt (signoff run, encycle_en_low_current) |
+| M7 | (next issue) the coil lead's resistance carried and its limit stated | gm bench with a lead sweep | open: the benches carry the 80 fF of route without resistance |
