@@ -37,6 +37,13 @@ Giltune bias bench: tail current, enable, TAILG filter and bypass, reference, VB
 *                      tail_noise_rfilt_na, parts of the rest: the TAILG diode (XMT), the intermediate
 *                      nfet (XMNI) and the filter's resistor (XRT); each from ngspice's per-device noise
 *                      contributions at the same point
+*   vnw_pu_lag_max_mv, vnw_pu_lag_1v_mv, vnw_pu_lag_end_mv   power-up of the varactors' n-well VNW
+*                      (review M4), EN low: VSUP, VDDC and VREFS ramp from 0 to VDD in 1 us from every
+*                      node at 0 V; the largest VDD - VNW over the ramp, the largest once VDD is above
+*                      1 V, and at the ramp's end, mV (what a VTUNE at VDD would put across the
+*                      varactors' p+ junctions in their well as forward bias)
+*   vnw_pu_en_high_lag_end_mv, vnw_pu_en_high_lag_3us_mv   the same with EN ramping with VDD (the bypass
+*                      off): VDD - VNW at the ramp's end and 2 us after it, mV
 *   rfilt_mohm         that resistor's value (an equal res_high_po alone, below), MOhm
 *   rfilt_noise_ratio  an equal res_high_po (W = 0.35, L = 4000) alone, fed 10 nA: its noise power at
 *                      1 kHz over R against an ideal 1 MOhm resistor's over 1 MOhm at the same
@@ -58,12 +65,15 @@ VT0 TRIM0 0 DC {vsup*(trim-2*floor(trim/2))}
 VEN EN 0 PWL(0 {en0*vsup} 5n {en0*vsup} 5.1n {vsup})
 XCTRL VDDC 0 EN 0 0 0 TRIM2 TRIM1 TRIM0 EN_ON EN_OFF SW2 SW1 SW0 SWB2 SWB1 SWB0 TRIM_ON2 TRIM_ON1
 + TRIM_ON0 ctrl
-XBIAS VDD 0 IREF EN_ON EN_OFF TRIM_ON2 TRIM_ON1 TRIM_ON0 TAILG BUFB VBV VMID bias
+XBIAS VDD 0 IREF EN_ON EN_OFF TRIM_ON2 TRIM_ON1 TRIM_ON0 TAILG BUFB VBV VMID VNW bias
 * replica tail: the pair's tail device, drain at 0.8 V
 * Its own noise keeps 79 % of the tail's noise power at 1 MHz once TAILG is filtered (tt, this bench:
 * tail_noise_own_na against tail_noise_na), 71 % its flicker; the header of ip/bias.spice gives the gate
 * area that would halve that flicker (the tail is drawn in the core, not here).
 XTAIL DT TAILG 0 0 sky130_fd_pr__nfet_01v8 W=200 L=1 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+* the core's n-well on VNW (the varactors' wells, their junctions and wiring): about 7 pF beside the
+* bias block's XCNW (the supply bench's well corner, 1.45 kHz at tt through 4 MOhm: 27 pF in all)
+CNWL VNW 0 7p
 VDT DT 0 DC 0.8
 HNT NT 0 VDT 1
 * The noise check of res_high_po: the filter resistor's geometry alone, and an ideal 1 MOhm resistor,
@@ -222,6 +232,51 @@ else
   set bad = 1
 end
 destroy all
+* ---- power-up of the varactors' n-well VNW (review M4): VSUP, VDDC and VREFS ramp from 0 to the corner's
+*      VDD in 1 us from every node at 0 V (uic). VDD - VNW is the forward bias that a VTUNE at VDD would
+*      put on the varactors' p+ junctions in that well. With EN low the bypass XBNW holds VNW on VDD;
+*      with EN high (EN ramping with VDD) only the filter's 4 MOhm charges it, and VNW lags by the RC.
+foreach enh 0 1
+  alterparam en0=0
+  alterparam trim=4
+  reset
+  alter @vsup[pwl] = [ 0 0 1u $vs0 ]
+  alter @vddc[pwl] = [ 0 0 1u $vs0 ]
+  alter @vrefs[pwl] = [ 0 0 1u $vs0 ]
+  if $enh = 0
+    alter @ven[pwl] = [ 0 0 1 0 ]
+  else
+    alter @ven[pwl] = [ 0 0 1u $vs0 ]
+  end
+  tran 1n 3u 0 1n uic
+  let lag = (v(vdd) - v(vnw)) * 1e3
+  let lag1 = lag * (v(vdd) ge 1)
+  let lmax = -1
+  let l1 = -1
+  let lend = -1
+  let l3 = -1
+  let vend = -1
+  meas tran lmax max lag > /dev/null
+  meas tran l1 max lag1 > /dev/null
+  meas tran lend find lag at=1u > /dev/null
+  meas tran l3 find lag at=2.99u > /dev/null
+  meas tran vend find v(vdd) at=2.99u > /dev/null
+  if (lmax >= 0) & (l1 >= 0) & (lend > -1) & (l3 > -1) & (abs(vend / $vs0 - 1) < 1e-3)
+    if $enh = 0
+      echo "vnw_pu_lag_max_mv = $&lmax"
+      echo "vnw_pu_lag_1v_mv = $&l1"
+      echo "vnw_pu_lag_end_mv = $&lend"
+    else
+      echo "vnw_pu_en_high_lag_end_mv = $&lend"
+      echo "vnw_pu_en_high_lag_3us_mv = $&l3"
+    end
+  else
+    echo "error: the power-up of VNW not measured (EN high $enh)"
+    set bad = 1
+  end
+  destroy all
+end
+alterparam en0=1
 * ---- the TAILG filter: AC transfer from the diode's node TD to TAILG, trim 4, EN high (at the DC point
 *      the window is over: the bypass is open, BYP low)
 alterparam en0=1

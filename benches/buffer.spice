@@ -33,7 +33,7 @@ IREF VDDR IREF DC 20u
 VEN EN 0 DC {vdd}
 VT2 TRIM2 0 DC {vdd}
 XCTRL VDD 0 EN 0 0 0 TRIM2 0 0 EN_ON EN_OFF SW2 SW1 SW0 SWB2 SWB1 SWB0 TRIM_ON2 TRIM_ON1 TRIM_ON0 ctrl
-XBIAS VDD 0 IREF EN_ON EN_OFF TRIM_ON2 TRIM_ON1 TRIM_ON0 TAILG BUFB VBV VMID bias
+XBIAS VDD 0 IREF EN_ON EN_OFF TRIM_ON2 TRIM_ON1 TRIM_ON0 TAILG BUFB VBV VMID VNW bias
 * the tank nodes: DC at VDD, antiphase sines; AC 0.5 and -0.5 for the differential input capacitance
 VIP INP 0 DC {vdd} AC 0.5 SIN({vdd} {amp} {fin})
 VIN INN 0 DC {vdd} AC -0.5 SIN({vdd} {-amp} {fin})

@@ -3,7 +3,9 @@ Giltune core bench: the drawn core alone, its capacitance and Q a side at the ba
 * sources: the tank nodes at the corner's vdd in DC (as the coil's centre tap holds them), driven in
 * antiphase with AC 1 V each, so that the current of VTP over 1 V is the per-side admittance (half
 * circuit): C = Im(Y)/w, Q = Im(Y)/Re(Y). The tail off (TAILG at 0 V, as EN low holds it), VBV at
-* 0.18 V and VMID at 0.9 V (the bias block's levels at tt), SWk at vdd or 0 and SWBk its complement.
+* 0.18 V and VMID at 0.9 V (the bias block's levels at tt), SWk at vdd or 0 and SWBk its complement;
+* VNW, the varactors' n-well, at vdd (the bias block's filtered VDD, whose DC drop is under a millivolt
+* at 27 C).
 * Band code 0 at VTUNE 0.2 V (the top of the band, least capacitance) at 2.8 GHz and code 7 at VTUNE
 * 1.6 V (the bottom, most capacitance and loss) at 2.0 GHz. Prints c_top_pf, q_top, c_bottom_pf,
 * q_bottom; a figure that cannot be computed prints an Error line, which voids the run.

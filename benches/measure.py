@@ -178,11 +178,17 @@ def tran(name):
 def bench_band():
     figs = {}
     f = {}
+    margin = None
     for code in (0, 7):
         for vt in ("0.2", "1.6"):
-            _, t, vd = tran(f"band_c{code}_v{vt}.raw")
+            raw, t, vd = tran(f"band_c{code}_v{vt}.raw")
             f[(code, vt)] = frequency(t, vd)[0]
             figs[f"f_c{code}_v{vt.replace('.', 'p')}_ghz"] = f[(code, vt)] / 1e9
+            # The varactors' p+ source and drain (VTUNE) against their n-well (VNW): the least reverse
+            # bias over the whole run, DC point and oscillation (negative would be a forward bias).
+            low = float(np.min(vec(raw, "xdut.vnw") - vec(raw, "vtune")))
+            margin = low if margin is None else min(margin, low)
+    figs["vnw_vtune_min_mv"] = margin * 1e3
     figs["fmin_ghz"] = min(f[(7, "0.2")], f[(7, "1.6")]) / 1e9
     figs["fmax_ghz"] = max(f[(0, "0.2")], f[(0, "1.6")]) / 1e9
     mono, kmax = 1, 0.0
@@ -416,6 +422,8 @@ def bench_peakv():
     inrange = 0.0
     vgb = (0.0, None)
     vj = (0.0, None)
+    nwf = (None, None)
+    nwv = (None, None)
     for cond in ("c0_v0p2", "c0_v1p6", "c7_v0p2", "c7_v1p6", "c7_vvdd"):
         raw, t, vd = tran(f"peakv_{cond}.raw")
         _, t0, t1 = frequency(t, vd)
@@ -442,16 +450,30 @@ def bench_peakv():
             m = float(np.max(sign * np.concatenate([vdn - vb, vs - vb])))
             if m > vj[0]:
                 vj = (m, f"{name} junction at {cond}")
+            # Forward bias of a p+ diffusion over its n-well (every pfet: the varactors on VNW, whose
+            # well is fed through the bias block's RC low-pass, among them): latch-up care (review M4).
+            if "pfet" in model:
+                m = float(np.max(np.concatenate([vdn - vb, vs - vb])))
+                if nwf[0] is None or m > nwf[0]:
+                    nwf = (m, f"{name} at {cond}")
+                if name.startswith("xdut.xcore.xvar") and (nwv[0] is None or m > nwv[0]):
+                    nwv = (m, f"{name} at {cond}")
     print(f"peakv: largest terminal voltage {best[0]:.3f} V: {best[1]}")
     print(f"peakv: largest gate-to-bulk {vgb[0]:.3f} V: {vgb[1]}")
     print(f"peakv: largest junction reverse bias {vj[0]:.3f} V: {vj[1]}")
+    if nwf[1] is None or nwv[1] is None:
+        raise Missing("no pfet of the IP, or no varactor row, in the deck")
+    print(f"peakv: largest forward bias of a p+ diffusion over its n-well {nwf[0] * 1e3:.2f} mV: {nwf[1]}")
+    print(f"peakv: the varactors' p+ (VTUNE) over their well (VNW): largest forward bias {nwv[0] * 1e3:.2f} mV: "
+          f"{nwv[1]}")
     for cls, (m, where) in by_class.items():
         if where is None:
             raise Missing(f"no device of class {cls} in the deck")
         print(f"peakv: {cls}: {m:.3f} V: {where}")
     # vmax_v covers the five conditions; vmax_tuning_v leaves out VTUNE = VDD, the input out of range;
     # vmax_CLASS_v is each device class's largest |Vgs|, |Vgd| or |Vds| over the five conditions.
-    figs = {"vmax_v": best[0], "vmax_tuning_v": inrange, "vgb_max_v": vgb[0], "vj_max_v": vj[0]}
+    figs = {"vmax_v": best[0], "vmax_tuning_v": inrange, "vgb_max_v": vgb[0], "vj_max_v": vj[0],
+            "nwell_fwd_max_mv": nwf[0] * 1e3, "var_well_fwd_max_mv": nwv[0] * 1e3}
     figs.update({f"vmax_{cls}_v": m for cls, (m, _) in by_class.items()})
     return figs
 

@@ -11,6 +11,9 @@
 *          while EN is low (EN_OFF high).
 *   VBV, VMID  copies of IREF into res_high_po to VSS, not gated by EN; they follow VDD by 0.01 to 0.02
 *          and 0.05 to 0.08 V/V over the corners (budget 0.1 V/V, R8): every pfet source is cascoded.
+*   VNW    the varactors' n-well: VDD through a 4 MOhm, 20 pF low-pass (review M4; corner 1.2 to
+*          2.4 kHz with the core's well), bypassed while EN is low, so that above the corner the well
+*          holds still while VDD moves.
 * Topology. The reference diode's gate line goes through a microsecond RC (RF, C_NG: corner about
 * 12 kHz) to NG, which feeds only always-on nfets with constant drain voltages, so that nothing that
 * switches ever kicks the filtered line: an intermediate nfet sinks a fixed 450 uA from a cascoded pfet
@@ -48,8 +51,9 @@
 * Own current at trim 4, tt: 450 (intermediate) + 450 (TAILG) + 10 (VCP) + 22.5 (BUFB) + 11.25 +
 * 11.25 (VMID, VBV) = 955 uA by design, 967 uA simulated (benches/bias.spice): the plan's 0.3 mA budget
 * is raised to 1.0 mA for the tail's noise. With EN low the intermediate, VCP, VMID and VBV stay on:
-* about 490 uA. The TAILG filter and its timer draw no DC current.
-.subckt bias VDD VSS IREF EN_ON EN_OFF TRIM_ON2 TRIM_ON1 TRIM_ON0 TAILG BUFB VBV VMID
+* about 490 uA. The TAILG filter and its timer draw no DC current, nor does the VNW filter (the well's
+* leakage only, under 2 nA).
+.subckt bias VDD VSS IREF EN_ON EN_OFF TRIM_ON2 TRIM_ON1 TRIM_ON0 TAILG BUFB VBV VMID VNW
 
 * ---- reference: 20 uA, always connected (R13). 16 fingers of W = 1, L = 4 at 1.25 uA/um:
 *      sizing/bias.spice tt, nfet W = 1 L = 4: gm/ID 9.3 at 1.20 uA/um (Vgs 0.76 V), gm/gds 218. Long L
@@ -254,4 +258,58 @@ XMCV VBV VCP AV VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 p
 * VBV by about +-15 %.
 XRV VBV VSS VSS sky130_fd_pr__res_high_po W=0.69 L=31.8
 XCV VBV VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+
+* ---- VNW: the varactors' n-well (review M4), VDD through an RC low-pass. On VDD by its own tap, the
+*      well carried every supply move to the frequency through the body effect and through the gates'
+*      capacitance to it: a VDD step that moved only the n-well read 105 MHz/V at code 0, VTUNE 0.9 V,
+*      tt, of the 236 MHz/V at 1 MHz (scratch split run on signoff's netlist). Here the well follows VDD
+*      below the filter's corner (the C-V, the band and the static pushing as before) and holds still
+*      above it: |df/dVDD| at 1 MHz 134.9 (code 0) and 82.0 MHz/V (code 4) at tt against 235.7 and
+*      146.2, 40 to 48 % less at every corner and both codes (`signoff sim signoff/giltune.toml supply
+*      --corner C`, benches/supply.spice lists them).
+*      XRNW: res_high_po, 4000 um of W = 0.35 (XRT's geometry, whose 4kT/R noise the bias bench checks,
+*      rfilt_noise_ratio; drawn as straight segments joined by metal): 3.98 MOhm at tt, 3.44 (res low)
+*      to 4.56 MOhm (res high). With the capacitance it sets the corner: 1.45 kHz at tt, 1.17 (ff_cold)
+*      to 2.38 kHz (ss_hot_rclow) with the core's well (supply bench well_corner_c0_khz). With the well's
+*      leakage it sets the DC drop: 0.27 mV at tt, 3.96 mV at 105 C (ss_hot, ss_hot_rclow; the
+*      varactors' p+ junctions as the kit models them, supply bench vnw_drop_c0_mv), and about 1.2 mV
+*      more at 105 C from the n-well's junction to the substrate, which the extraction does not hold
+*      (0.36 nA: the kit's ps2nw diode on the two wells' 6500 um2 and 500 um of edge, scratch op at
+*      ss_hot). At VDD 1.62 V and VTUNE 1.6 V the varactors' p+ junctions keep at least 17.8 mV of
+*      reverse bias in oscillation (band bench vnw_vtune_min_mv, ss_hot and ss_hot_rclow), 16.6 mV with
+*      that 1.2 mV. A larger R would lower the corner and raise the drop in proportion.
+*      Its noise: at 1 MHz its noise current sees the well's capacitance, 0.38 nV/rtHz at tt (0.32 to
+*      0.46 over the corners; supply bench .noise, vnw_noise_rnw_c0_nv_rthz; for a given C it falls as
+*      1/sqrt(R)), which reaches the frequency by the well's fast sensitivity, 104 MHz/V at code 0, tt
+*      (the body effect and the gates following the well by 0.28; sw_fast_c0_mhz_per_v): -151.0 dBc/Hz
+*      at 1 MHz at tt, -149.8 at worst (ss_hot), 37 dB under the oscillator's -114 (0.02 % of its noise
+*      power; supply bench pn_vnw_c0_dbc; code 4 -154 to -160).
+*      XCNW: nfet_01v8 gate capacitor, 2560 um2 (W = 320, L = 8, nf = 32: CF1's 10 um fingers), about
+*      20 pF in inversion at VNW (|Vgs| = VDD, at most 1.98 V: the thin oxide's rating plus 10 %, the
+*      peakv row's bound); the core's well (the varactors' wells, their p+ junctions and gate wiring)
+*      adds about 7 pF (27 pF in all at tt, from the corner). Its size sets how still the well holds
+*      above the corner: the gates pull the well through their 0.6 pF of wiring a side and the
+*      varactors' depletion capacitance, VTUNE through the p+ junctions and channels, so the well
+*      follows a VDD step by 4.5 % and a VTUNE step by 17 % (tt). That leaves about 5 MHz/V of the
+*      well's path in df/dVDD at 1 MHz at code 0 (3.5 % of it), and takes the AC tuning gain above the
+*      gates' corner at code 0 from 217 to 199 MHz/V at tt (the static 286 MHz/V unchanged). Twice the
+*      area would about halve both, for another 2560 um2 of the bias block's layout.
+*      XBNW: the bypass, pfet_01v8_lvt W = 8, L = 0.35 (one 8 um finger, the lvt's least L), on while
+*      EN is low (gate EN_ON): VNW is then VDD with no drop, and at power-up with EN low it pulls the
+*      well up with VDD, so that a VTUNE at VDD cannot forward-bias the varactors' p+ junctions in their
+*      well (latch-up care). lvt so that it conducts from VDD of about 0.45 V: in a 1 us ramp VDD - VNW
+*      is at most 438 mV (VDD below 1 V), at most 78 mV once VDD is above 1 V and 25 mV at the ramp's
+*      end at tt (bias bench vnw_pu_lag_*; over the corners 405 to 631, 69 to 213 and 21 to 31 mV, the
+*      most at ss_cold, where the lvt's threshold is highest); W = 2 left 564, 481 and 124 mV at tt
+*      (scratch run, bias block alone). With EN high at power-up only XRNW charges the well: 1.21 to
+*      1.46 V below VDD at the ramp's end, hardly less 2 us later (vnw_pu_en_high_*; the filter's time
+*      constant is 0.1 ms), so EN must stay low while VDD ramps (the start-up reading's DC point has it
+*      low). When EN rises the opening bypass moves the well by 1.5 mV at most and leaves it 0.5 to
+*      0.6 mV above VDD, which decays through XRNW (scratch transient, bias block alone, tt, ss_hot,
+*      ff_cold). Off, its subthreshold conductance lies beside XRNW: at 105 C it takes the corner from
+*      1.7 to 2.6 kHz (bias block alone, scratch AC run at ss_hot). Its drain is p+ at VNW in its own
+*      well at VDD: reverse biased by the drop.
+XRNW VDD VNW VSS sky130_fd_pr__res_high_po W=0.35 L=4000
+XCNW VSS VNW VSS VSS sky130_fd_pr__nfet_01v8 W=320 L=8 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
+XBNW VNW EN_ON VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends bias

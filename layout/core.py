@@ -34,8 +34,10 @@ GAP = 3.0                  # between blocks: n-well to n-diffusion and n-well sp
 TRUNK_W = 16.0             # met5 trunk width a side
 TRUNK_X = {"TANKP": (AXIS - 8.0 - TRUNK_W, AXIS - 8.0), "TANKN": (AXIS + 8.0, AXIS + 8.0 + TRUNK_W)}
 RAIL = (-3.0, 1.0)         # met3 VSS rail: overlaps each block's VSS pad at x = 0
+# The core's ports (ip/core.spice). VNW is the varactors' n-well (review M4), labelled on its met3 pad at
+# the varactor block's right edge; no device of the core is on VDD, which the bias block filters into VNW.
 PORTS = ["TANKP", "TANKN", "TAILG", "VTUNE", "VBV", "VMID", "SW2", "SW1", "SW0", "SWB2", "SWB1", "SWB0",
-         "VDD", "VSS"]
+         "VNW", "VSS"]
 RSH = {"m5": 0.029}        # Ohm/sq (kit, Magic's extraction table)
 TC = {"m5": 3.5e-3, "via4": 1.77e-3}
 R_VIA4 = 3.41              # Ohm a cut (the kit's model value)

@@ -11,20 +11,22 @@ MIM's bottom plate, the coupling MIM (a p-tap strip under its middle),
 the gate bus, and one column of 20 varactor rows (75 fingers of 2 um each) in the half's own n-well,
 next to the axis.
 
-Why that order: in differential operation VTUNE and the n-well (VDD) are the tank's virtual ground,
+Why that order: in differential operation VTUNE and the n-well (VNW) are the tank's virtual ground,
 so the whole varactor current runs from the P rows to the N rows through the VTUNE straps (inversion)
 or through the well and its taps (depletion). Row i of both halves sits at the same height and its
 straps run straight across the axis, so that path is a few um of wide metal a row. The gate side is
 fed from the coupling MIM's top plate by a met4 plate, a met4 strip over every space between rows
 and via stacks onto both gate bars of every row every 5.4 um, so the bars' met1 carries gate current
-over 2.7 um (5.4 um at the rows' inner end). The VTUNE and VDD metal keeps 0.3 to 0.6 um from the
+over 2.7 um (5.4 um at the rows' inner end). The VTUNE and VNW metal keeps 0.3 to 0.6 um from the
 gate's via-stack pads and is broken beside them: every fF from the gate node to those AC grounds is
 fixed capacitance in parallel with the varactor.
 
-Layers: met1 the devices and taps; met2 and met3 the VTUNE straps (over the diffusion) and the VDD
+Layers: met1 the devices and taps; met2 and met3 the VTUNE straps (over the diffusion) and the VNW
 strips (over the n-taps), plus the gate via-stack pads over the bars; met4 the gate feed (MIM top
-plates, plate, bus, strips), the VTUNE and VDD collectors at the axis and the tank pads. No met5.
-Ports: TANKP, TANKN on met4 pads; VSS on a met3 pad at x = 0; VTUNE, VBV, VDD on met3 pads at x = 250.
+plates, plate, bus, strips), the VTUNE and VNW collectors at the axis and the tank pads. No met5.
+Ports: TANKP, TANKN on met4 pads; VSS on a met3 pad at x = 0; VTUNE, VBV, VNW on met3 pads at x = 250.
+VNW is the n-well's own net (review M4): the bias block feeds it from VDD through an RC low-pass, so
+nothing in this block is on VDD.
 """
 import os
 import sys
@@ -59,11 +61,11 @@ TAP_X = (87.0, 124.1)        # n-tap strips; n-well 0.18 beyond them and beyond 
 NWELL = (86.8, 124.3)        # 1.4 um to the other half's n-well (nwell.2a 1.27)
 BUS = (83.7, 86.5)           # gate bus (met1 to met4) along the rows' outer ends
 FEED_X0, FEED_P, FEED_N, FEED_L = 89.6, 5.4, 6, 1.6    # via stacks on each gate bar
-NOTCH = 0.5                  # VDD met3 kept this far from a via stack's ends
+NOTCH = 0.5                  # VNW met3 kept this far from a via stack's ends
 VT2 = (0.2, 1.8)             # VTUNE met2 strap within the row (0.475 to the gate pads' met2)
 VT3 = (0.3, 1.7)             # VTUNE met3 strap (0.6 to the gate pads' met3 and the met4 strips)
-GPS_X1 = 120.2               # end of the met4 gate strips (0.3 to the VDD collector)
-VDDC = (120.5, 122.7)        # VDD collector (met4) a half
+GPS_X1 = 120.2               # end of the met4 gate strips (0.3 to the VNW collector)
+NWC = (120.5, 122.7)         # VNW collector (met4) a half
 VTC = (123.6, 126.4)         # VTUNE collector (met4) on the axis
 
 # The coupling MIM (cap_mim_m3_1): 33.8 x 33.8 centred on the rows.
@@ -78,7 +80,7 @@ NSEG, RL, RX0, RPITCH, RY = 25, 80.2, 2.46, 1.0, 1.6
 RW = 0.35
 
 # Bands along the bottom and top edges; ring and cell height.
-BOT = (1.2, 3.0)                 # VDD band (met4, full width)
+BOT = (1.2, 3.0)                 # VNW band (met4, full width)
 GPR = (1.9, 2.4)                 # gate to bias-resistor route (met2)
 VBV_Y = (round(YT + 0.6, 3), round(YT + 1.2, 3))    # VBV band (met2)
 VTB_Y = (round(YT + 0.6, 3), round(YT + 2.4, 3))    # VTUNE band (met3)
@@ -138,8 +140,8 @@ def gp_strips():
     return out
 
 
-def vdd_m3_pieces():
-    """x ranges of the VDD met3 strips between the gate via stacks (the last one runs to the axis)."""
+def nw_m3_pieces():
+    """x ranges of the VNW met3 strips between the gate via stacks (the last one runs to the axis)."""
     out, x = [], TAP_X[0]
     for fx in feeds():
         out.append((x, r3(fx - NOTCH)))
@@ -158,7 +160,7 @@ def seg_x(k):
 def _rows(c, n):
     """The varactor rows of the TANKP half, their taps, straps and gate feed. Counts cuts into n."""
     gx0, gx1 = gate_x()
-    # N-well a half, at VDD by its own taps (inversion mode, R1); 0.18 over taps and p-diffusion.
+    # N-well a half, at VNW by its own taps (inversion mode, R1); 0.18 over taps and p-diffusion.
     rect(c, "nwell", NWELL[0], r3(YB - 0.18), NWELL[1], r3(YT + 0.18))
     for i in range(NROW):
         y = row_y(i)
@@ -182,24 +184,24 @@ def _rows(c, n):
                 n["feed_via1"] += cuts(c, "via1", fx, by0 + 0.005, fx + FEED_L, by0 + 0.325, 0.085, 0.085)
                 n["feed_via2"] += cuts(c, "via2", fx, by0 + 0.005, fx + FEED_L, by0 + 0.325, 0.085, 0.06)
                 n["feed_via3"] += cuts(c, "via3", fx, by0, fx + FEED_L, by0 + 0.33, 0.09, 0.065)
-    # N-taps (VDD) along both long sides of every row: 1.9 um from the channel's middle.
+    # N-taps (VNW) along both long sides of every row: 1.9 um from the channel's middle.
     for j in range(NROW + 1):
         t = tap_y(j)
         tap(c, "n", TAP_X[0], t, TAP_X[1], t + TAPW)
-        # VDD strips over each tap on to the axis, the well current's return: met2 over the tap only
+        # VNW strips over each tap on to the axis, the well current's return: met2 over the tap only
         # and met3 broken beside the gate via stacks (the met2 below joins the pieces), 0.275 and
-        # >= 0.5 um from the gate pads, whose coupling to VDD is fixed capacitance on the gate.
+        # >= 0.5 um from the gate pads, whose coupling to VNW is fixed capacitance on the gate.
         rect(c, "m2", TAP_X[0], t, AX, t + TAPW)
         n["tap_via1"] += cuts(c, "via1", TAP_X[0], t, TAP_X[1], t + TAPW, 0.1, 0.175)
-        for xa, xb in vdd_m3_pieces():
+        for xa, xb in nw_m3_pieces():
             rect(c, "m3", xa, t + 0.03, xb, t + TAPW - 0.03)
             n["tap_via2"] += cuts(c, "via2", xa + 0.1, t + 0.03, xb - 0.1, t + TAPW - 0.03, 0.0, 0.12)
-        # VDD collector (met4): joins the strips and takes VDD to the bottom band.
-        cuts(c, "via3", VDDC[0], t + 0.03, VDDC[1], t + TAPW - 0.03, 0.09, 0.06)
-    rect(c, "m4", VDDC[0], BOT[0], VDDC[1], YT)
+        # VNW collector (met4): joins the strips and takes VNW to the bottom band.
+        cuts(c, "via3", NWC[0], t + 0.03, NWC[1], t + TAPW - 0.03, 0.09, 0.06)
+    rect(c, "m4", NWC[0], BOT[0], NWC[1], YT)
     # Gate bus along the rows' outer ends, met1 to met4 (2.8 um; under 3 um, no wide-metal spacing).
     via_stack(c, "m1", "m4", BUS[0], YB, BUS[1], YT)
-    # Met4 gate strips from the bus over every space between rows (over the taps' VDD met3 only).
+    # Met4 gate strips from the bus over every space between rows (over the taps' VNW met3 only).
     for ya, yb in gp_strips():
         rect(c, "m4", BUS[0], ya, GPS_X1, yb)
 
@@ -276,7 +278,7 @@ def center(c):
     rect(c, "m2", CELL_W - 3.0, VBV_PAD_Y[0], CELL_W, VBV_Y[1])
     dr.cutsxy(c, "via2", CELL_W - 3.0, VBV_PAD_Y[0], CELL_W, VBV_PAD_Y[1], 0.1, 0.1)
     rect(c, "m3", CELL_W - 3.0, VBV_PAD_Y[0], CELL_W, VBV_PAD_Y[1])
-    # VDD band (met4) along the bottom, full width; VDD's pad (met3) at x = 250.
+    # VNW band (met4) along the bottom, full width; VNW's pad (met3) at x = 250.
     rect(c, "m4", 3.0, BOT[0], CELL_W, BOT[1])
     dr.cutsxy(c, "via3", CELL_W - 3.0, BOT[0], CELL_W, BOT[1], 0.1, 0.1)
     rect(c, "m3", CELL_W - 3.0, BOT[0], CELL_W, BOT[1])
@@ -302,7 +304,7 @@ def draw_cell(lib, n=None):
     dr.label(c, "m3", "VSS", 1.0, sum(VSS_PAD_Y) / 2)
     dr.label(c, "m3", "VTUNE", CELL_W - 1.0, sum(VTB_Y) / 2)
     dr.label(c, "m3", "VBV", CELL_W - 1.0, sum(VBV_PAD_Y) / 2)
-    dr.label(c, "m3", "VDD", CELL_W - 1.0, sum(BOT) / 2)
+    dr.label(c, "m3", "VNW", CELL_W - 1.0, sum(BOT) / 2)
     return c
 
 
@@ -437,10 +439,10 @@ def resistances():
                          f"in series): per row met2 {VT2[1] - VT2[0]:.1f} and met3 {VT3[1] - VT3[0]:.1f} um "
                          f"straps across the axis, {n['sd_via1'] // NROW} via1 and "
                          f"{n['sd_via2'] // NROW} via2 a row (upper bound: via2 taken in series)")
-    # VDD: the n-well's taps between the halves (depletion); the well itself is not included.
+    # VNW: the n-well's taps between the halves (depletion); the well itself is not included.
     low = [("li", TAPW), ("m1", TAPW), ("m2", TAPW)]
     full = low + [("m3", TAPW - 0.06)]
-    pieces = vdd_m3_pieces()
+    pieces = nw_m3_pieces()
     r_low, r_full = _par(*low), _par(*full)
     rt = _line(TAP_X[0], TAP_X[1], AX,
                lambda x: r_full if any(xa <= x <= xb for xa, xb in pieces) else r_low)
@@ -449,8 +451,8 @@ def resistances():
     ntv = n["tap_via1"] / (NROW + 1)
     parts = [(rtap, _tc_par(full)), (RCUT["via1"] / ntv / (NROW + 1), TC["via1"])]
     r, tc = _sum(parts)
-    out["vdd_diff"] = (2 * r, tc,
-                       f"VDD between the two n-wells' taps (both halves in series): {NROW + 1} tap strips "
+    out["vnw_diff"] = (2 * r, tc,
+                       f"VNW between the two n-wells' taps (both halves in series): {NROW + 1} tap strips "
                        f"a half with li, met1 and met2 (met3 broken beside the gate via stacks) across the "
                        f"axis; the n-well's own resistance (about 28 Ohm a row, the schematic's note) and "
                        f"the tap contacts are not included")

@@ -1098,11 +1098,13 @@ def supply_jobs():
 def supply_term(grid, kvco, pn_grid, figs, data):
     """The supply's term in the phase noise at 1 MHz at every grid point (review M4). Above the gate
     network's corner (about 13 kHz) the varactor gates follow VDD by a share x_g (the tank's common mode
-    through the coupling MIM, the n-well through its depletion capacitance); below it they sit at VBV,
+    through the coupling MIM; the n-well, VNW, is VDD through the bias block's RC, corner 1 to 2 kHz,
+    and holds still above it); below it they sit at VBV,
     which follows VDD by x_g(DC). So |df/dVDD| at the offset is bounded by
         K_sup = |K_static| + K_VCO (|x_g(f)| - x_g(DC)),
     K_static the small-signal resonance's shift with VSUP at DC (every slow node settled: the n-well's
-    body effect, junctions, VBV), interpolated in VTUNE between VT_LS; K_VCO the tuning gain, which
+    body effect, junctions, VBV; the well's part is gone above the well filter's corner, so at 1 MHz
+    this overstates), interpolated in VTUNE between VT_LS; K_VCO the tuning gain, which
     bounds the gate's own gain (VTUNE also moves the channel's body bias); x_g from the AC run at the
     nearer of codes 0 and 4. The two parts are added as magnitudes (a bound); the supply bench
     (benches/supply.spice) measures the whole at codes 0 and 4 in oscillation. The term is

@@ -12,11 +12,12 @@ current trim, and buffered by a CML stage into a prescaler's input pair. Supply 
    TANKP ●──────────────────┤       ├──────────────────● TANKN
           │  core (ip/core.spice, drawn: layout/core.py) │
           ├─ bank: 1:2:4 MIM-switch-MIM units ──────────┤  <- SW[2:0], SWB[2:0], VMID   (ip/bank.spice)
-          ├─ varactors: MIM -> pfet gate, n-well at VDD ┤  <- VTUNE, VBV                (ip/varactor.spice)
+          ├─ varactors: MIM -> pfet gate, n-well at VNW ┤  <- VTUNE, VBV, VNW           (ip/varactor.spice)
           └─ pair: cross-coupled nfet_01v8 ─────────────┘                                (ip/pair.spice)
                     │ common source, 2.3 pF to VSS
                   tail nfet_01v8, 40 fingers      <- TAILG
    bias: IREF 20 uA -> RC-filtered reference -> trim mirror -> TAILG, BUFB; VBV, VMID   (ip/bias.spice)
+         VNW: VDD through 4 MOhm into 20 pF, bypassed while EN is low (the varactors' n-well, review M4)
    buffer: CML pair, res_high_po loads, gates on TANKP/TANKN -> OUTP/OUTN            (ip/buffer.spice)
    ctrl: EN, BAND[2:0], TRIM[2:0] -> SW, SWB, TRIM_ON, EN_ON, EN_OFF (static gates)  (ip/ctrl.spice)
 ```
@@ -24,7 +25,8 @@ current trim, and buffered by a CML stage into a prescaler's input pair. Supply 
 Pins of `giltune` (ip/giltune.spice): VDD, VSS; TANKP, TANKN to the coil's ends (its centre tap on the
 same VDD); IREF sinks 20 uA from an ideal source at VDD; VTUNE 0.2 to 1.6 V; BAND[2:0] (code 0 every
 bank unit off, the top band; code 7 all on); TRIM[2:0] (tail 0.45 mA x (6 + code), 4.5 mA at code 4);
-EN; OUTP, OUTN to the prescaler's gates.
+EN (low while VDD ramps up: the varactors' n-well, VDD through a 0.1 ms RC, then follows VDD through
+its bypass, so that a VTUNE up to VDD never forward-biases it); OUTP, OUTN to the prescaler's gates.
 
 ## Results
 

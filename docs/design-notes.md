@@ -425,3 +425,62 @@ tank's peak never falls below 0.2 V (the start-up measurement's floor for steady
      (`signoff sim signoff/giltune.toml bandstep --corner ss_hot`); the core alone still passes DRC,
      LVS and extraction (`signoff run signoff/core.toml`). The extra 6 uS a switch node is about 1% of
      the tank's loss at code 0.
+
+## Supply path (review M4: the varactors' n-well, ip/bias.spice VNW, benches/supply.spice)
+
+`signoff sim signoff/giltune.toml supply --corner C` at each corner: |df/dVDD| at codes 0 and 4, VTUNE
+0.9 V, trim 4, from 10 kHz to 10 MHz (benches/supply.spice says how).
+
+1. **The supply's fast path ran through the n-well.** |df/dVDD| at 1 MHz read 235.7 MHz/V at code 0 and
+   146.2 at code 4 (tt) against a static 50.0 and 29.4. Cause: above the gates' 13 kHz corner the
+   gates followed VDD by 0.71, through the coupling MIM from the tank's common mode and through their
+   capacitance to the n-well, and the well, on VDD by its own tap, moved the C-V through the body
+   effect as well (a split run at tt, code 0: the centre tap alone 131, the n-well alone 105, the IP's
+   VDD pin 0.3 MHz/V; scratch runs on signoff's netlist). Fix: the well on a net of its own, VNW, a
+   port of the core, fed from VDD through 4 MOhm of res_high_po into a 20 pF nfet gate capacitor in
+   the bias block, bypassed while EN is low; 27 pF with the wells' own capacitance, corner 1.17 to
+   2.38 kHz. 134.9 and 82.0 MHz/V at tt; 40 to 48% less at every corner and both codes (code 0:
+   ss_hot 236.5 -> 142.3, ss_hot_rclow 202.2 -> 116.2, ss_cold 144.9 -> 75.5, ff_cold 128.3 -> 66.8);
+   the static pushing as before (29.6 MHz/V, pushing bench at tt). What is left is the centre tap's
+   path through the coupling MIM (the gates now follow VDD by 0.45) and, for about 5 MHz/V at code 0,
+   the well's own residue (it follows a VDD step by 4.5%, pulled by the gates).
+2. **The supply bench's composition no longer held once the well was filtered.** The bench's first
+   script, run on the new circuit's runs at ff_cold: "code 4: the gates and bank nodes explain the
+   supply step only within 1.11 MHz/V rms of 47.2 MHz/V: the composition does not hold". Cause: the
+   well became a third slow node, at its full share of VSUP in the static point and near 0.05 in the
+   step's windows, and a VTUNE step now moves it by 0.17 (tt), which the first script took for the
+   gates' part. Fix: a charge step of the well alone (run vnw: 0.25 mA for 2 ns into VNW, about
+   19 mV), the gates' and the well's sensitivities from it and the VTUNE step together, and the well's
+   term in the composition along the AC run's low-pass shape; residual 0.06 to 0.52 MHz/V rms.
+3. **The well's .noise run voided the bench** (ngspice: "Warning: Noise input source vsup has no AC
+   value", "doAnalyses: Too many iterations without convergence", no noise1 plot). Cause: `reset`
+   undoes the alter that gives VSUP its AC magnitude in the AC runs. Fix: IKICK, AC 1 in the
+   fixture, as the noise input; and two points (1 and 10 MHz), since benches/measure.py reads no
+   raw file of one point.
+4. **The first bypass (pfet_01v8_lvt W = 2) was slow at power-up.** With EN low in a 1 us ramp of
+   VDD the well lagged by up to 481 mV with VDD above 1 V and by 124 mV at the ramp's end (bias block
+   alone, scratch run at tt): once VNW passes the MOS capacitor's threshold the 20 pF takes 49 uA at
+   that slope. Fix: W = 8, 78 and 25 mV (bias bench vnw_pu_lag_1v_mv and vnw_pu_lag_end_mv, tt).
+   With EN high during the ramp no bypass is on and the well lags VDD by 1.34 V at the ramp's end,
+   catching up with the filter's 0.1 ms: EN must be low while VDD ramps (README, pins), or else a
+   VTUNE near VDD forward-biases the varactors' p+ junctions until the well has caught up (they then
+   charge the well themselves, at most its 27 pF times VDD, about 50 pC).
+5. **Side effects, not failures.** (a) The AC tuning gain above the gates' corner fell from 217 to
+   199 MHz/V at code 0 and from 140 to 129 at code 4 (tt; static 286 and 186 unchanged): a VTUNE step
+   now moves the well too (by 0.17, through the p+ junctions and channels), against the gates' part;
+   a PLL's loop gain above 13 kHz is that much lower. Twice XCNW would about halve the change. (b) The
+   well's DC drop is 0.27 mV at tt and 3.96 mV at 105 C in simulation (the varactors' junctions), about
+   5.2 mV with the n-well's junction to the substrate, which the extraction does not hold: at VDD
+   1.62 V and VTUNE 1.6 V the varactors' p+ junctions keep 17.8 mV of reverse bias in oscillation (band
+   bench vnw_vtune_min_mv, ss_hot), with VTUNE at VDD a forward bias of at most 0.6 mV (peakv). (c) The
+   band bench's oscillating top at tt moved from 2.8929 to 2.8912 GHz (code 0, VTUNE 0.2 V) while its
+   small-signal resonances did not move; the well, off the ideal supply, probably keeps some of the
+   start-up's offset in the 40 ns run. Margin unaffected (band_high >= 2.60 GHz). (d) The model's
+   overlap fell by 0.6 to 0.95 points: 25.44 -> 24.50% at tt, 23.71 -> 22.77% at ss_cold (now the
+   worst corner), 23.77 -> 23.17% at ff_cold (`signoff sim signoff/giltune.toml model --corner C`,
+   before on the starting commit); phase noise 0.4 to 0.5 dB better. The well's common mode at 2 f0 is
+   no longer held by an ideal supply (20 pF is 1.7 Ohm at 4.8 GHz; 1 to 6 mV peak-to-peak on VNW in the
+   band bench at ff_cold, its mean within 0.3 mV of its DC level), and the large-signal capacitance
+   moves a little (code 4, VTUNE 0.9 V, tt: -44.9 -> -46.2 fF), 1 to 2 MHz at the band edges, which
+   the overlap, a difference of edges over a spacing of about 110 MHz, magnifies. If the margin is
+   wanted back: a local RF capacitor from VNW to VSS in the core, beside the varactors.
