@@ -8,7 +8,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/giltune.toml
-TT_BENCHES := coil band startup gm swing power pushing peakv bias buffer model encycle bandstep ctrl_rtl ctrl_spice ctrl_flow
+TT_BENCHES := coil band startup gm swing power pushing peakv bias buffer supply model encycle bandstep ctrl_rtl ctrl_spice ctrl_flow
 
 .PHONY: all deps coil layout layout-png sizing tt test datasheet signoff clean
 

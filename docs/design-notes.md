@@ -344,7 +344,9 @@ the specification that the model measured unmet (three recorded attempts, then p
       figure is not a loose bound. Without the common-source MIM the cycle average fell 0.9 dB, with
       half of it 0.3 dB, against the 1.6 dB that ss_hot_rclow needs for -120, and the MIM is R8's fix
       for the tail's 2 f0 noise: not changed.
-    Best figures: -119.17 dBc/Hz at tt, -117.76 at ss_hot_rclow, FoM -177.7 at tt (on
+    Best figures, with the n-well on its own filtered net as well (M4; the CI run of commit 3bae117,
+    `signoff run signoff/giltune.toml`, five corners): -119.57 dBc/Hz at tt, -117.86 at ss_hot_rclow,
+    -118.21 at ss_hot, met at ss_cold (-120.64) and ff_cold (-120.72), FoM -178.06 at tt (on
     signoff/pending). What is left to try is in the core: the pair's gate resistance (shorter fingers,
     about -0.7 dB on the white part by its 21% share), the tail's own flicker by its area (about 2.5
     times the gate area halves its power: ip/bias.spice), the tail current's definition.
