@@ -1137,7 +1137,7 @@ def supply_term(grid, kvco, pn_grid, figs, data):
             ks.append(abs(f0[1] - f0[0]) / (2 * SUPPLY_STEP))
         for vt in VT_GRID:
             k_static[(c, vt)] = float(np.interp(vt, VT_LS, ks))
-    ksup, s_max, worst_with = {}, math.inf, None
+    ksup, s_max = {}, math.inf
     for (c, vt), pn in pn_grid.items():
         x = xg[0 if c < 2 else 4]
         dx = float(np.interp(OFFSET, x["f"], x["x"])) - x["dc"]
