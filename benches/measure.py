@@ -142,19 +142,26 @@ def steady_proof(t, vd, tend):
     return len(late) >= 20 and late[-1] >= tend - 2e-9 and peak >= STEADY_FLOOR, late, peak
 
 
-def rise_time(t, vd, ton, tend, peak, period, what):
-    """Start-up time (L1) from ton: to the first time |vd| reaches 90% of the final peak after the last
-    time its envelope (the largest |vd| over one period) was below 10% of it after ton, so that a kick
-    transient or a false early swing does not count. Raises if that point lies in the settled window."""
+def reach_90(t, vd, ton, tend, peak, period):
+    """The first time after ton at which |vd| reaches 90% of peak, after the last time its envelope (the
+    largest |vd| over one period) was below 10% of peak after ton, so that a kick transient or a false
+    early swing does not count; None if it does not by tend."""
     sel = (t >= ton - period) & (t <= tend)
     ts, x = t[sel], np.abs(vd[sel])
     env = envelope(ts, x, period)
     low = np.nonzero((ts > ton) & (env < 0.1 * peak))[0]
     start = ts[low[-1]] if len(low) else ton
     early = np.nonzero((ts > start) & (x >= 0.9 * peak))[0]
-    if len(early) == 0 or ts[early[0]] > tend - STEADY_WINDOW:
+    return ts[early[0]] if len(early) else None
+
+
+def rise_time(t, vd, ton, tend, peak, period, what):
+    """Start-up time (L1) from ton to reach_90 of the final peak. Raises if that point lies in the
+    settled window."""
+    t90 = reach_90(t, vd, ton, tend, peak, period)
+    if t90 is None or t90 > tend - STEADY_WINDOW:
         raise Missing(f"{what}: the tank reaches 90% of its final amplitude only in the settled window")
-    return ts[early[0]] - ton
+    return t90 - ton
 
 
 def resonance(f, z):
@@ -215,6 +222,7 @@ def bench_band():
 def bench_startup():
     figs = {}
     worst = 0.0
+    aref = {}
     ten50 = 5e-9 + 50e-12
     for vt in ("0p2", "1p6"):
         raw, t, vd = tran(f"startup_c7_v{vt}.raw")
@@ -225,6 +233,11 @@ def bench_startup():
         vtail = vec(raw, "xdut.tailg")[pre[-1]]
         figs[f"viref_off_v{vt}_v"] = viref
         figs[f"vtailg_off_v{vt}_v"] = vtail
+        if vt == "0p2":
+            # the reference's filtered line, VBV and VMID at the EN-low point: what the power-up runs
+            # (startup_powerup) are short of until they settle
+            for name, key in BIAS_NODES:
+                figs[f"{key}_off_v"] = vec(raw, name)[pre[-1]]
         # R13: with EN low the 20 uA reference must sit at a diode voltage, not parked at volts or ground.
         # The binding row reference_diode judges the bias bench's own figure of it; here a start-up from
         # such a point means nothing, so t90 is then not printed at all and the startup row fails
@@ -257,7 +270,74 @@ def bench_startup():
         figs[f"t90_v{vt}_ns"] = t90 * 1e9
         figs[f"peak_v{vt}_v"] = peak
         worst = max(worst, t90)
+        aref[vt] = (peak, period)
     figs["t90_ns"] = worst * 1e9
+    figs.update(startup_powerup(aref))
+    return figs
+
+
+PU_STEP_MAX = 12.5e-12
+PU_AMP_AT = 150e-9
+BIAS_NODES = (("xdut.xbias.ng", "ng"), ("xdut.vbv", "vbv"), ("xdut.vmid", "vmid"))
+
+
+def startup_powerup(aref):
+    """The power-up runs (row startup_powerup): every node from 0 V, the supply, IREF, VTUNE and the
+    static pins ramped with EN low, EN raised a wait after the ramp's end. t90_pu: EN's 50% point to
+    reach_90 of the DC-point start's mean peak at the same VTUNE (aref). A tank that never gets there
+    within the run prints the run's span after EN, a lower bound, so that the row fails measured; so does
+    a VTUNE end whose DC-point start gave no proven amplitude to hold it to."""
+    figs = {}
+    worst = 0.0
+    for vt in ("0p2", "1p6"):
+        raw, t, vd = tran(f"startup_pu_c7_v{vt}.raw")
+        vdd, en = vec(raw, "vdd"), vec(raw, "en")
+        vfin = vdd[-1]
+        if not (abs(vfin / VDD - 1) < 1e-3 and vdd[0] < 1e-3 * vfin):
+            raise Missing(f"power-up VTUNE {vt}: VDD runs from {vdd[0]:.3g} to {vfin:.4g} V, not from 0 to "
+                          f"the corner's {VDD} V")
+        t_up = t[np.nonzero(vdd >= 0.999 * vfin)[0][0]]
+        hi = np.nonzero(en >= 0.5 * vfin)[0]
+        if len(hi) == 0 or hi[0] == 0:
+            raise Missing(f"power-up VTUNE {vt}: EN does not rise")
+        k = hi[0]
+        ton = t[k - 1] + (0.5 * vfin - en[k - 1]) * (t[k] - t[k - 1]) / (en[k] - en[k - 1])
+        if np.any(en[t < ton - 100e-12] > 0.01 * vfin) or ton < t_up:
+            raise Missing(f"power-up VTUNE {vt}: EN is not low through the ramp until it rises")
+        step = float(np.max(np.diff(t[t >= ton])))
+        if step > PU_STEP_MAX:
+            raise Missing(f"power-up VTUNE {vt}: a step of {step * 1e12:.1f} ps after EN (the step "
+                          f"limiter holds it at {PU_STEP_MAX * 1e12:.1f} ps or less)")
+        figs["pu_wait_us"] = (ton - t_up) * 1e6
+        pre = np.nonzero(t < ton - 100e-12)[0][-1]
+        for name, key in BIAS_NODES:
+            figs[f"pu_{key}_v{vt}_v"] = vec(raw, name)[pre]
+        tend = t[-1]
+        x = np.abs(vd)
+        if vt not in aref:
+            print(f"measure.py: power-up VTUNE {vt}: the DC-point start gave no proven amplitude; t90_pu is "
+                  f"at least the run's {(tend - ton) * 1e9:.1f} ns after EN", file=sys.stderr)
+            figs[f"t90_pu_v{vt}_ns"] = (tend - ton) * 1e9
+            worst = max(worst, tend - ton)
+            continue
+        peak, period = aref[vt]
+        at = ton + PU_AMP_AT
+        figs[f"pu_amp150_v{vt}_pct"] = 100 * float(np.max(x[(t > at - period) & (t <= at)])) / peak
+        ok, _, _ = steady_proof(t, vd, tend)
+        if ok:
+            figs[f"pu_peak_v{vt}_pct"] = 100 * mean_peak(t, x, tend - STEADY_WINDOW, tend) / peak
+        else:
+            print(f"measure.py: power-up VTUNE {vt}: no steady oscillation in the last 20 ns; pu_peak_v{vt}_pct "
+                  "is not printed", file=sys.stderr)
+        t90 = reach_90(t, vd, ton, tend, peak, period)
+        if t90 is None:
+            print(f"measure.py: power-up VTUNE {vt}: the tank does not reach 90% of the DC-point start's "
+                  f"{peak:.4f} V; t90_pu is at least the run's {(tend - ton) * 1e9:.1f} ns after EN",
+                  file=sys.stderr)
+            t90 = tend
+        figs[f"t90_pu_v{vt}_ns"] = (t90 - ton) * 1e9
+        worst = max(worst, t90 - ton)
+    figs["t90_pu_ns"] = worst * 1e9
     return figs
 
 

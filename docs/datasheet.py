@@ -729,7 +729,26 @@ class Sheet:
                 "RUN/spec/startup/tt/startup_c7_v0p2.raw. Dotted: 90% of the final peak "
                 f"({pk:.3f} V, post.log's peak_v0p2_v); dashed: t90 = {figs['t90_v0p2_ns']:.2f} ns "
                 f"(t90_v0p2_ns). The plot shows the growth; the run goes on to {(t[-1] - ten) * 1e9:.0f} ns "
-                f"after EN. The row startup takes the worse VTUNE end: {figs['t90_ns']:.2f} ns at tt."]
+                f"after EN. The row startup takes the worse VTUNE end: {figs['t90_ns']:.2f} ns at tt.", ""] + \
+            self.powerup(figs)
+
+    def powerup(self, figs):
+        """The startup bench's power-up runs (row startup_powerup), from the same post.log at tt."""
+        if "t90_pu_ns" not in figs:
+            return ["Start-up after power-up: not in this run (RUN/spec/startup/tt/post.log prints no "
+                    "t90_pu_ns)."]
+        for k in ("pu_wait_us", "t90_pu_v0p2_ns", "t90_pu_v1p6_ns"):
+            need(k in figs, f"RUN/spec/startup/tt/post.log prints t90_pu_ns but not {k}")
+        amp = [f"{figs[f'pu_amp150_{v}_pct']:.1f}% ({t})" for v, t in (("v0p2", "0.2 V"), ("v1p6", "1.6 V"))
+               if f"pu_amp150_{v}_pct" in figs]
+        return ["Start-up after power-up (row startup_powerup; the same bench and post.log at tt): every node "
+                "from 0 V, VDD with the coil's centre tap, IREF, VTUNE and the static pins ramped in 1 us with "
+                f"EN low, EN raised {figs['pu_wait_us']:.1f} us after the ramp's end (pu_wait_us; the pin "
+                "table's wait): 90% of the DC-point start's amplitude "
+                f"{figs['t90_pu_v0p2_ns']:.2f} ns (VTUNE 0.2 V) and {figs['t90_pu_v1p6_ns']:.2f} ns "
+                "(1.6 V) after EN" +
+                (f"; 150 ns after EN the amplitude is {' and '.join(amp)} of that amplitude" if amp else "") +
+                ". Every corner is in the table of rows."]
 
     def s_layout(self):
         png = os.path.join(ROOT, "docs", "plots", "core_layout.png")

@@ -67,8 +67,9 @@ XMR IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=16 ad=2.32 as=2.61 pd=
 *      1/(2 pi RF C_NG) = 12.3 kHz at tt (tau 13 us; AC run: 11.3 kHz ss_cold, 10.6 kHz ff_cold,
 *      14.6 kHz ss_hot), so the reference diode's noise reaches the tail 37 dB down at 1 MHz (.noise,
 *      tt: 7.8 pA/rtHz at the tail with the RC, 0.58 nA/rtHz without it). RF's own noise current into
-*      C_NG adds 0.06 nA/rtHz. NG settles in tens of microseconds at power-up, before EN is used; no DC
-*      current flows in RF (gates only).
+*      C_NG adds 0.06 nA/rtHz. NG settles in tens of microseconds at power-up, so EN waits 100 us after
+*      VDD and IREF (README, pins; the startup bench's power-up runs); no DC current flows in RF (gates
+*      only).
 XRF IREF NG VSS sky130_fd_pr__res_high_po W=0.35 L=1000
 XCF1 VSS NG VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=8 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 

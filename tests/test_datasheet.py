@@ -111,6 +111,13 @@ def sheet(run, out, *extra):
                           capture_output=True, text=True, cwd=ROOT, env={**os.environ, "HOME": str(out) + "_home"})
 
 
+def made(run, out):
+    """The datasheet's text from a run that must make one."""
+    r = sheet(run, out)
+    assert r.returncode == 0, r.stderr
+    return (out / "datasheet.md").read_text()
+
+
 def test_complete_run_makes_the_datasheet(run, tmp_path):
     out = tmp_path / "out"
     p = sheet(run, out)
@@ -124,6 +131,7 @@ def test_complete_run_makes_the_datasheet(run, tmp_path):
     assert "| overlap | binding; model |" in md
     assert "Not in this run: RUN/spec/model/tt/model.json has no `trims`." in md
     assert "Neither mode bench" in md
+    assert "Start-up after power-up: not in this run" in md
     assert "not in this run (this peakv post script prints the overall worst only" in md
     assert "NOT SHOWN" not in md and "DRAFT" not in md
     pngs = sorted(os.listdir(out / "plots"))
@@ -141,15 +149,26 @@ def test_trims_and_mode_benches_are_shown_when_present(run, tmp_path):
                   for c in ("0", "4", "7")}
     p.write_text(json.dumps(d))
     put(str(run / "spec" / "encycle" / "tt" / "post.log"), "ioff_ma = 0.49\ntr_ns = 11.8\n")
-    out = tmp_path / "out"
-    r = sheet(run, out)
-    assert r.returncode == 0, r.stderr
-    md = (out / "datasheet.md").read_text()
+    md = made(run, tmp_path / "out")
     assert "| 7 | -119 | 16 | 2.4 | -181 |" in md
     assert "supply current with EN low (tt) | 0.490 mA | encycle, tt (ioff_ma)" in md
     assert "bandstep: not in this run" in md
     assert "encycle: not in this run at ss_hot, ss_cold, ss_hot_rclow, ff_cold" in md
     assert "Not in this run: no RUN/spec/supply/ folder" in md
+
+
+def test_powerup_case_is_shown_when_present(run, tmp_path):
+    put(str(run / "spec" / "startup" / "tt" / "post.log"),
+        "t90_v0p2_ns = 12.1\npeak_v0p2_v = 0.98\nt90_ns = 12.5\nt90_pu_ns = 13.0\npu_wait_us = 100.0\n"
+        "t90_pu_v0p2_ns = 12.6\nt90_pu_v1p6_ns = 13.0\npu_amp150_v0p2_pct = 100.1\n")
+    md = made(run, tmp_path / "out")
+    assert "EN raised 100.0 us after the ramp's end" in md
+    assert "12.60 ns (VTUNE 0.2 V) and 13.00 ns (1.6 V) after EN" in md
+    assert "150 ns after EN the amplitude is 100.1% (0.2 V) of that amplitude" in md
+    put(str(run / "spec" / "startup" / "tt" / "post.log"),
+        "t90_v0p2_ns = 12.1\npeak_v0p2_v = 0.98\nt90_ns = 12.5\nt90_pu_ns = 13.0\n")
+    r = sheet(run, tmp_path / "out2")
+    assert r.returncode != 0 and "prints t90_pu_ns but not pu_wait_us" in r.stderr
 
 
 def test_supply_bench_is_shown_when_present(run, tmp_path):
@@ -158,10 +177,7 @@ def test_supply_bench_is_shown_when_present(run, tmp_path):
                  "kvco_c4_1m_mhz_per_v": 140, "kvco_static_c0_mhz_per_v": 287, "kvco_static_c4_mhz_per_v": 186,
                  "gate_corner_c0_khz": 12.8})
     put(str(run / "spec" / "supply" / "tt" / "post.log"), "".join(f"{k} = {v}\n" for k, v in figs.items()))
-    out = tmp_path / "out"
-    r = sheet(run, out)
-    assert r.returncode == 0, r.stderr
-    md = (out / "datasheet.md").read_text()
+    md = made(run, tmp_path / "out")
     assert "| tt | 0 | 140 | 220 | 235 | 237 | 50 |" in md
     assert "| tt | 217 / 287 | 140 / 186 | 12.8 |" in md
     assert "supply: not in this run at ss_hot, ss_cold, ss_hot_rclow, ff_cold" in md

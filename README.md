@@ -25,8 +25,11 @@ current trim, and buffered by a CML stage into a prescaler's input pair. Supply 
 Pins of `giltune` (ip/giltune.spice): VDD, VSS; TANKP, TANKN to the coil's ends (its centre tap on the
 same VDD); IREF sinks 20 uA from an ideal source at VDD; VTUNE 0.2 to 1.6 V; BAND[2:0] (code 0 every
 bank unit off, the top band; code 7 all on); TRIM[2:0] (tail 0.45 mA x (6 + code), 4.5 mA at code 4);
-EN (low while VDD ramps up: the varactors' n-well, VDD through a 0.1 ms RC, then follows VDD through
-its bypass, so that a VTUNE up to VDD never forward-biases it); OUTP, OUTN to the prescaler's gates.
+EN (low while VDD ramps up and for at least 100 us after VDD and IREF are within their ranges: while EN
+is low the varactors' n-well, VDD through a 0.1 ms RC, follows VDD through its bypass, so that a VTUNE up
+to VDD never forward-biases it, and the reference's filtered line, the tail mirror, VBV and VMID settle;
+raised sooner, the oscillator may not reach its amplitude within 150 ns; the startup bench's power-up
+case, row startup_powerup); OUTP, OUTN to the prescaler's gates.
 
 ## Results
 
