@@ -277,19 +277,27 @@ def bench_startup():
 
 
 PU_STEP_MAX = 12.5e-12
-PU_AMP_AT = 150e-9
+PU_JUDGED = 150e-9
 BIAS_NODES = (("xdut.xbias.ng", "ng"), ("xdut.vbv", "vbv"), ("xdut.vmid", "vmid"))
 
 
 def startup_powerup(aref):
     """The power-up runs (row startup_powerup): every node from 0 V, the supply, IREF, VTUNE and the
     static pins ramped with EN low, EN raised a wait after the ramp's end. t90_pu: EN's 50% point to
-    reach_90 of the DC-point start's mean peak at the same VTUNE (aref). A tank that never gets there
-    within the run prints the run's span after EN, a lower bound, so that the row fails measured; so does
-    a VTUNE end whose DC-point start gave no proven amplitude to hold it to."""
+    reach_90 of the DC-point start's mean peak at the same VTUNE (aref). The deck stops a run 60 ns after
+    EN once the tank is near that peak, else runs it past 150 ns after EN: a tank that never gets there
+    then prints the run's span after EN, a lower bound, so that the row fails measured; so does a VTUNE end
+    whose DC-point start gave no proven amplitude to hold it to. Where the deck did not run the power-up
+    (its DC-point start did not oscillate) or a run stopped short of 150 ns holds no 90% point, t90_pu is
+    not printed and the row fails unmeasured."""
     figs = {}
     worst = 0.0
+    judged = 0
     for vt in ("0p2", "1p6"):
+        if vt not in aref and not os.path.exists(os.path.join(RUN, f"startup_pu_c7_v{vt}.raw")):
+            print(f"measure.py: power-up VTUNE {vt} not run (its DC-point start does not oscillate); "
+                  "t90_pu is not measured", file=sys.stderr)
+            continue
         raw, t, vd = tran(f"startup_pu_c7_v{vt}.raw")
         vdd, en = vec(raw, "vdd"), vec(raw, "en")
         vfin = vdd[-1]
@@ -313,31 +321,30 @@ def startup_powerup(aref):
         for name, key in BIAS_NODES:
             figs[f"pu_{key}_v{vt}_v"] = vec(raw, name)[pre]
         tend = t[-1]
-        x = np.abs(vd)
+        span = tend - ton
+        figs[f"pu_span_v{vt}_ns"] = span * 1e9
         if vt not in aref:
             print(f"measure.py: power-up VTUNE {vt}: the DC-point start gave no proven amplitude; t90_pu is "
-                  f"at least the run's {(tend - ton) * 1e9:.1f} ns after EN", file=sys.stderr)
-            figs[f"t90_pu_v{vt}_ns"] = (tend - ton) * 1e9
-            worst = max(worst, tend - ton)
+                  f"at least the run's {span * 1e9:.1f} ns after EN", file=sys.stderr)
+            figs[f"t90_pu_v{vt}_ns"] = span * 1e9
+            worst, judged = max(worst, span), judged + 1
             continue
         peak, period = aref[vt]
-        at = ton + PU_AMP_AT
-        figs[f"pu_amp150_v{vt}_pct"] = 100 * float(np.max(x[(t > at - period) & (t <= at)])) / peak
-        ok, _, _ = steady_proof(t, vd, tend)
-        if ok:
-            figs[f"pu_peak_v{vt}_pct"] = 100 * mean_peak(t, x, tend - STEADY_WINDOW, tend) / peak
-        else:
-            print(f"measure.py: power-up VTUNE {vt}: no steady oscillation in the last 20 ns; pu_peak_v{vt}_pct "
-                  "is not printed", file=sys.stderr)
+        x = np.abs(vd)
+        figs[f"pu_amp_end_v{vt}_pct"] = 100 * float(np.max(x[t > tend - 10e-9])) / peak
         t90 = reach_90(t, vd, ton, tend, peak, period)
+        if t90 is None and span < PU_JUDGED:
+            print(f"measure.py: power-up VTUNE {vt}: the run ends {span * 1e9:.1f} ns after EN with no 90% "
+                  "point; t90_pu is not measured", file=sys.stderr)
+            continue
         if t90 is None:
             print(f"measure.py: power-up VTUNE {vt}: the tank does not reach 90% of the DC-point start's "
-                  f"{peak:.4f} V; t90_pu is at least the run's {(tend - ton) * 1e9:.1f} ns after EN",
-                  file=sys.stderr)
+                  f"{peak:.4f} V; t90_pu is at least the run's {span * 1e9:.1f} ns after EN", file=sys.stderr)
             t90 = tend
         figs[f"t90_pu_v{vt}_ns"] = (t90 - ton) * 1e9
-        worst = max(worst, t90 - ton)
-    figs["t90_pu_ns"] = worst * 1e9
+        worst, judged = max(worst, t90 - ton), judged + 1
+    if judged == 2:
+        figs["t90_pu_ns"] = worst * 1e9
     return figs
 
 

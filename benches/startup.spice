@@ -14,9 +14,9 @@ Giltune start-up bench: EN to 90% of final amplitude, a 1 mV tank imbalance the 
 * pin table gives for EN. Until the reference's filtered line NG (about 13 us) and the mirrors,
 * VBV and VMID behind it have settled, the tail, the bank's bias and the varactors' bias are short of
 * their values. t90_pu is read from EN's 50% point to the first time |V(TANKP) - V(TANKN)| reaches 90%
-* of the mean peak that the DC-point start above reaches at the same VTUNE; the run goes on 170 ns after
-* EN (measure.py also gives the amplitude 150 ns after EN and over the last 20 ns against that peak, and
-* NG, VBV and VMID when EN rises).
+* of the mean peak that the DC-point start above reaches at the same VTUNE (the run's length is in the
+* control block below; measure.py also gives the largest |V(TANKP) - V(TANKN)| over the run's last 10 ns
+* against that peak, and NG, VBV and VMID when EN rises).
 * Step: the DC-point runs hold ngspice's maximum step at 12 ps (tmax). ngspice keeps one maximum step for
 * a whole run, and 12 ps over the power-up's 100 us would be 8 million steps, so the power-up runs take
 * tmax = 20 ns and the step limiter below holds the step at 12 ps or less from EN on.
@@ -37,37 +37,59 @@ CAX2 AUX2 0 1p
 .control
 set filetype=binary
 save v(tankp) v(tankn) v(iref) v(xdut.tailg) v(xdut.xbias.ng) v(xdut.vbv) v(xdut.vmid) v(en) v(vdd)
-alterparam vtune=0.2
-reset
-tran 12p 230n 0 12p
-write startup_c7_v0p2.raw v(tankp) v(tankn) v(iref) v(xdut.tailg) v(xdut.xbias.ng) v(xdut.vbv) v(xdut.vmid)
-destroy all
-alterparam vtune=1.6
-reset
-tran 12p 230n 0 12p
-write startup_c7_v1p6.raw v(tankp) v(tankn) v(iref) v(xdut.tailg) v(xdut.xbias.ng) v(xdut.vbv) v(xdut.vmid)
-destroy all
-* ---- power-up: every source that the ramp moves takes a PWL from 0 to its DC value (uic: no DC point)
-*      the ramp ends at 1 us and EN rises at 1 us + 100 us (the wait), to VDD in 100 ps; the run ends 170 ns
-*      after EN (101u, 101.0001u, 101.17u below: written out, since a number substituted from a variable
-*      keeps only six digits)
+* ---- DC-point starts; each one's largest |V(TANKP) - V(TANKN)| over its last 20 ns is kept (aref) for
+*      the power-up run at the same VTUNE
 set tags = ( v0p2 v1p6 )
 set vts = ( 0.2 1.6 )
+set arefs = ( )
 foreach i 1 2
   alterparam vtune = $vts[$i]
   reset
-  foreach src vsup vrefs vtune vt2 vt1 vt0 vb2 vb1 vb0
-    let v = @{$src}[dc]
-    alter @{$src}[pwl] = [ 0 0 1u $&v ]
-  end
-  alter @iref[pwl] = [ 0 0 1u 20u ]
-  let v = @vsup[dc]
-  alter @ven[pwl] = [ 0 0 101u 0 101.0001u $&v ]
-  alter @vax1[sin] = [ 0 1 5.5g 101u 0 0 ]
-  alter @vax2[sin] = [ 0 1 5.5g 101u 0 90 ]
-  tran 12p 101.17u 0 20n uic
-  write startup_pu_c7_{$tags[$i]}.raw v(tankp) v(tankn) v(iref) v(xdut.xbias.ng) v(xdut.vbv) v(xdut.vmid) v(en) v(vdd)
+  tran 12p 230n 0 12p
+  write startup_c7_{$tags[$i]}.raw v(tankp) v(tankn) v(iref) v(xdut.tailg) v(xdut.xbias.ng) v(xdut.vbv) v(xdut.vmid)
+  let vd = abs(v(tankp) - v(tankn))
+  let a = -1
+  meas tran a max vd from=210n to=230n > /dev/null
+  set arefs = ( $arefs $&a )
   destroy all
+end
+* ---- power-up: every source that the ramp moves takes a PWL from 0 to its DC value (uic: no DC point);
+*      the ramp ends at 1 us and EN rises at 1 us + 100 us (the wait), to VDD in 100 ps. The run pauses
+*      60 ns after EN and stops there if |V(TANKP) - V(TANKN)| has reached 95% of aref over the last 10 ns
+*      (then measure.py's 90% point lies in the run), else it goes on to 155 ns after EN, past the row's
+*      150 ns. A VTUNE end whose DC-point start did not oscillate (aref under 0.2 V, the steady floor of
+*      measure.py) gives no amplitude to hold the power-up to: its power-up is not run, and the row
+*      startup_powerup is not measured. The times are written out (101u, 101.0001u, 101.06u, 101.155u):
+*      a number substituted from a variable keeps only six digits.
+foreach i 1 2
+  set aref = $arefs[$i]
+  if $aref < 0.2
+    echo "power-up at VTUNE $vts[$i] not run: the DC-point start does not oscillate (peak $aref V)"
+  else
+    alterparam vtune = $vts[$i]
+    reset
+    foreach src vsup vrefs vtune vt2 vt1 vt0 vb2 vb1 vb0
+      let v = @{$src}[dc]
+      alter @{$src}[pwl] = [ 0 0 1u $&v ]
+    end
+    alter @iref[pwl] = [ 0 0 1u 20u ]
+    let v = @vsup[dc]
+    alter @ven[pwl] = [ 0 0 101u 0 101.0001u $&v ]
+    alter @vax1[sin] = [ 0 1 5.5g 101u 0 0 ]
+    alter @vax2[sin] = [ 0 1 5.5g 101u 0 90 ]
+    stop when time > 101.06u
+    tran 12p 101.155u 0 20n uic
+    let vd = abs(v(tankp) - v(tankn))
+    let late = -1
+    meas tran late max vd from=101.05u to=101.06u > /dev/null
+    if late < 0.95 * $aref
+      delete all
+      resume
+    end
+    delete all
+    write startup_pu_c7_{$tags[$i]}.raw v(tankp) v(tankn) v(iref) v(xdut.xbias.ng) v(xdut.vbv) v(xdut.vmid) v(en) v(vdd)
+    destroy all
+  end
 end
 .endc
 .end

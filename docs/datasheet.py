@@ -739,15 +739,17 @@ class Sheet:
                     "t90_pu_ns)."]
         for k in ("pu_wait_us", "t90_pu_v0p2_ns", "t90_pu_v1p6_ns"):
             need(k in figs, f"RUN/spec/startup/tt/post.log prints t90_pu_ns but not {k}")
-        amp = [f"{figs[f'pu_amp150_{v}_pct']:.1f}% ({t})" for v, t in (("v0p2", "0.2 V"), ("v1p6", "1.6 V"))
-               if f"pu_amp150_{v}_pct" in figs]
+        ends = [f"{figs[f'pu_amp_end_{v}_pct']:.1f}% at {figs[f'pu_span_{v}_ns']:.0f} ns ({t})"
+                for v, t in (("v0p2", "0.2 V"), ("v1p6", "1.6 V"))
+                if f"pu_amp_end_{v}_pct" in figs and f"pu_span_{v}_ns" in figs]
         return ["Start-up after power-up (row startup_powerup; the same bench and post.log at tt): every node "
                 "from 0 V, VDD with the coil's centre tap, IREF, VTUNE and the static pins ramped in 1 us with "
                 f"EN low, EN raised {figs['pu_wait_us']:.1f} us after the ramp's end (pu_wait_us; the pin "
                 "table's wait): 90% of the DC-point start's amplitude "
                 f"{figs['t90_pu_v0p2_ns']:.2f} ns (VTUNE 0.2 V) and {figs['t90_pu_v1p6_ns']:.2f} ns "
                 "(1.6 V) after EN" +
-                (f"; 150 ns after EN the amplitude is {' and '.join(amp)} of that amplitude" if amp else "") +
+                (f"; at the run's end the largest |V(TANKP) - V(TANKN)| over 10 ns is {' and '.join(ends)} "
+                 "after EN, against that amplitude" if ends else "") +
                 ". Every corner is in the table of rows."]
 
     def s_layout(self):

@@ -160,11 +160,11 @@ def test_trims_and_mode_benches_are_shown_when_present(run, tmp_path):
 def test_powerup_case_is_shown_when_present(run, tmp_path):
     put(str(run / "spec" / "startup" / "tt" / "post.log"),
         "t90_v0p2_ns = 12.1\npeak_v0p2_v = 0.98\nt90_ns = 12.5\nt90_pu_ns = 13.0\npu_wait_us = 100.0\n"
-        "t90_pu_v0p2_ns = 12.6\nt90_pu_v1p6_ns = 13.0\npu_amp150_v0p2_pct = 100.1\n")
+        "t90_pu_v0p2_ns = 12.6\nt90_pu_v1p6_ns = 13.0\npu_amp_end_v0p2_pct = 100.1\npu_span_v0p2_ns = 60.0\n")
     md = made(run, tmp_path / "out")
     assert "EN raised 100.0 us after the ramp's end" in md
     assert "12.60 ns (VTUNE 0.2 V) and 13.00 ns (1.6 V) after EN" in md
-    assert "150 ns after EN the amplitude is 100.1% (0.2 V) of that amplitude" in md
+    assert "over 10 ns is 100.1% at 60 ns (0.2 V) after EN, against that amplitude" in md
     put(str(run / "spec" / "startup" / "tt" / "post.log"),
         "t90_v0p2_ns = 12.1\npeak_v0p2_v = 0.98\nt90_ns = 12.5\nt90_pu_ns = 13.0\n")
     r = sheet(run, tmp_path / "out2")
