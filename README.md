@@ -33,8 +33,9 @@ case, row startup_powerup); OUTP, OUTN to the prescaler's gates.
 
 ## Results
 
-The sign-off runs of CI (`.ci/run` from a clean clone of commit 3bae117 with an empty HOME, 8 cores,
-2026-12-25, 17:59 to 18:19 UTC, 19 min 34 s in all; `.ci/run` exited 0), with the core (pair and tail, bank, varactors) drawn by
+The sign-off runs of CI (`.ci/run` from a clean clone of commit dba3d99 with an empty HOME, 8 cores,
+2026-12-26, 07:30 to 07:58 UTC, 28 min 11 s in all; `.ci/run` exited 0; every figure of the datasheet
+is the same as in the CI run of commit 3bae117 but the new row startup_powerup), with the core (pair and tail, bank, varactors) drawn by
 `layout/core.py` and simulated from its extraction (Magic's capacitance extraction through `signoff`,
 regrouped into the drawn rows by `layout/regroup.py`); the bias block, buffer, ctrl and the coil model
 are simulated from their SPICE netlists (they are not part of the drawn core). Every circuit bench
@@ -52,8 +53,8 @@ gain, start-up, power by block, peak voltages, mode changes and the trims.
   margin, the ctrl's benches and flow, the mode benches, and the three planted faults, all caught. The tt
   column is that run's tt value, the worst column the worst value of each row and the corner that gave
   it, the margin that worst value's distance from the limit. Verdict **SIGNOFF PASS** (every binding row
-  met; the reported and stretch rows that miss are on `signoff/pending`); the rows 882 s, the faults
-  203 s.
+  met; the reported and stretch rows that miss are on `signoff/pending`); the rows 1285 s, the faults
+  252 s.
 
 | row | limit | tt | worst (corner) | margin | status |
 |---|---|---|---|---|---|
@@ -114,7 +115,11 @@ script, whose core `make layout` rebuilds, is caught by it); V(IREF) with EN low
 0.81 V, from the bias bench (R13; the planted fault `tests/faults/r13_reference_switch.patch`, a switch in
 the reference's path, is caught by it). The planted fault `tests/faults/l1_weak_tail.patch` (a tail of
 about 0.22 mA, which cannot start the oscillator) fails the startup row with 225 ns at every corner
-(L1). Mode changes (L7, L8): a band step 3 -> 4 -> 3 and a settled 4 -> 3 while oscillating at ss_hot
+(L1). Start-up after power-up (issue 22; row startup_powerup, binding): the startup bench ramps VDD with
+the coil's centre tap, IREF, VTUNE and the static pins from 0 V in 1 us with EN low and raises EN 100 us
+after the ramp, the wait of the pin table; EN to 90% of the DC-point start's amplitude takes 17.2
+(ff_cold) to 29.7 ns (ss_hot), 23.5 ns at tt, within 0.6 ns of the startup row's figure at each corner,
+against 150 ns. Mode changes (L7, L8): a band step 3 -> 4 -> 3 and a settled 4 -> 3 while oscillating at ss_hot
 leave a least tank peak of 0.234 V (row bandstep_alive, >= 0.2 V) and resettle within 108 ns (stretch,
 <= 150 ns); EN off and on again restarts in 17.3 (ff_cold) to 32.3 ns (ss_hot), 25.2 ns at tt (row
 encycle_restart, <= 150 ns, now at every corner); with EN low the IP draws 0.49 mA (tt; stretch, shown

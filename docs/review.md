@@ -53,3 +53,4 @@ next issue (modes and integration) and are open.
 | M5 | (next issue) band steps between the end codes and the frequency's recovery | band-step bench | open: the bench runs 3 -> 4 -> 3 at ss_hot only (L7 above) |
 | M6 | (next issue) a power-down under 5 uA | encycle bench | open: with EN low the IP draws 0.49 mA at tt (signoff run, encycle_en_low_current) |
 | M7 | (next issue) the coil lead's resistance carried and its limit stated | gm bench with a lead sweep | open: the benches carry the 80 fF of route without resistance |
+| Issue 22 | EN waits 100 us after VDD and IREF (pin table) while the reference's filter, VBV and VMID settle | startup bench's power-up case, every corner, binding row startup_powerup | CI run of commit dba3d99: 17.2 to 29.7 ns against 150 |
