@@ -305,11 +305,10 @@ def startup_powerup(aref):
             raise Missing(f"power-up VTUNE {vt}: VDD runs from {vdd[0]:.3g} to {vfin:.4g} V, not from 0 to "
                           f"the corner's {VDD} V")
         t_up = t[np.nonzero(vdd >= 0.999 * vfin)[0][0]]
-        hi = np.nonzero(en >= 0.5 * vfin)[0]
-        if len(hi) == 0 or hi[0] == 0:
+        rise = rising_crossings(t, en, 0.5 * vfin)
+        if len(rise) == 0:
             raise Missing(f"power-up VTUNE {vt}: EN does not rise")
-        k = hi[0]
-        ton = t[k - 1] + (0.5 * vfin - en[k - 1]) * (t[k] - t[k - 1]) / (en[k] - en[k - 1])
+        ton = rise[0]
         if np.any(en[t < ton - 100e-12] > 0.01 * vfin) or ton < t_up:
             raise Missing(f"power-up VTUNE {vt}: EN is not low through the ramp until it rises")
         step = float(np.max(np.diff(t[t >= ton])))
