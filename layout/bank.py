@@ -39,7 +39,7 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from draw import cutsxy, label, mim, mos, rect, res_hpo, tap, via_stack  # noqa: E402
+from draw import cutsxy, hpo_heads, label, mim, mos, rect, res_hpo, tap, via_stack  # noqa: E402
 from draw import ncuts as ncut  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
@@ -134,7 +134,7 @@ def res_chain(c, xs, y, l, term):
     assert len(xs) % 2 == 0
     for x in xs:
         res_hpo(c, x, y, l)
-    hb, ht = y, y + l + 2.08
+    hb, ht = hpo_heads(y, l)
     for i in range(len(xs) - 1):
         top = (i % 2 == 0) if term == "bot" else (i % 2 == 1)
         hy = ht if top else hb

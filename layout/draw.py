@@ -150,12 +150,19 @@ def mim(c, x, y, w, l):
     return (x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2), (x + 0.1, y + 0.1, x + w - 0.1, y + l - 0.1)
 
 
+def hpo_heads(y, l):
+    """The lower edges of a res_hpo segment's two head boxes (li, 2.16 tall): bottom and top."""
+    return y, round(y + l + 2.0, 4)
+
+
 def res_hpo(c, x, y, l):
-    """res_high_po, W = 0.35, body l (um) vertical from (x, y + 2.08); heads on li/met1."""
+    """res_high_po, W = 0.35, body l (um) vertical from (x, y + 2.08); heads on li/met1. Each head's
+    0.19 x 2.0 licon abuts the body and stops 0.08 short of the poly's end (licon.8), 0.175 inside npc
+    (licon.15 0.1); the top head is the bottom one mirrored."""
     w = 0.35
     rect(c, "poly", x, y, x + w, y + l + 4.16)
     rect(c, "polyres", x, y + 2.08, x + w, y + 2.08 + l)
-    for hy in (y, y + l + 2.08):
+    for hy in hpo_heads(y, l):
         rect(c, "licon", x + 0.08, hy + 0.08, x + 0.27, hy + 2.08)
         rect(c, "li", x, hy, x + w, hy + 2.16)
         cutsxy(c, "mcon", x, hy, x + w, hy + 2.16, 0.09, 0.095)
@@ -163,7 +170,7 @@ def res_hpo(c, x, y, l):
     rect(c, "rpm", x - 0.46, y - 0.2, x + w + 0.46, y + l + 4.36)
     rect(c, "psdm", x - 0.11, y - 0.11, x + w + 0.11, y + l + 4.27)
     rect(c, "npc", x - 0.095, y - 0.095, x + w + 0.095, y + l + 4.255)
-    return {"a": (x + 0.175, y + 1.0), "b": (x + 0.175, y + l + 3.16)}
+    return {"a": (x + 0.175, y + 1.08), "b": (x + 0.175, y + l + 3.08)}
 
 
 def tap_ring(c, kind, x0, y0, x1, y1, wd=0.6):

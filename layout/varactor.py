@@ -36,7 +36,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw as dr  # noqa: E402
-from draw import SD, mim, mos, ncuts, rect, res_hpo, tap, tap_ring, via_stack  # noqa: E402
+from draw import SD, hpo_heads, mim, mos, ncuts, rect, res_hpo, tap, tap_ring, via_stack  # noqa: E402
 from draw import cutsxy as cuts  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -228,7 +228,7 @@ def _resistor(c):
     for k in range(NSEG):
         res_hpo(c, seg_x(k), RY, RL)
     rect(c, "rpm", seg_x(0) - 0.46, RY - 0.2, seg_x(NSEG - 1) + RW + 0.46, RY + RL + 4.36)
-    ybot, ytop = RY, r3(RY + RL + 2.08)
+    ybot, ytop = hpo_heads(RY, RL)
     for k in range(NSEG - 1):
         hy = ytop if k % 2 == 0 else ybot
         rect(c, "m1", seg_x(k) + 0.05, hy + 0.03, seg_x(k + 1) + 0.30, hy + 2.135)

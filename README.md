@@ -45,7 +45,7 @@ route outside the core. The datasheet, [docs/datasheet.md](docs/datasheet.md), i
 `docs/datasheet.py` from the second run's folder and shows every row at every corner, the tuning curves,
 phase noise with the AM-PM sensitivity and the injection check, the supply's fast path and the AC tuning
 gain, start-up, power by block, peak voltages, mode changes and the trims.
-- `signoff run signoff/core.toml`: the core alone. Magic DRC (full rules), KLayout DRC (the kit's deck),
+- `signoff run signoff/core.toml`: the core alone. Magic DRC (full rules), KLayout DRC (the kit's sky130A_mr.drc),
   netgen LVS and extraction all pass; area 61,934 um2 (253.0 x 244.8 um) against the plan's 62,500; the
   core's capacitance a side at code 0, VTUNE 0.2 V 2.77 pF at tt against 3.19. Verdict **SIGNOFF PASS**.
 - `signoff run signoff/giltune.toml` (what `make test` runs after it): every bench at all five corners
