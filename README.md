@@ -33,9 +33,8 @@ case, row startup_powerup); OUTP, OUTN to the prescaler's gates.
 
 ## Results
 
-The sign-off runs of CI (`.ci/run` from a clean clone of commit dba3d99 with an empty HOME, 8 cores,
-2026-12-26, 07:30 to 07:58 UTC, 28 min 11 s in all; `.ci/run` exited 0; every figure of the datasheet
-is the same as in the CI run of commit 3bae117 but the new row startup_powerup), with the core (pair and tail, bank, varactors) drawn by
+The sign-off runs of CI (`.ci/run` from a clean clone of commit 749f879 with an empty HOME, 8 cores,
+2026-12-26, 19:02 to 19:29 UTC, 26 min 21 s in all; `.ci/run` exited 0), with the core (pair and tail, bank, varactors) drawn by
 `layout/core.py` and simulated from its extraction (Magic's capacitance extraction through `signoff`,
 regrouped into the drawn rows by `layout/regroup.py`); the bias block, buffer, ctrl and the coil model
 are simulated from their SPICE netlists (they are not part of the drawn core). Every circuit bench
@@ -53,8 +52,8 @@ gain, start-up, power by block, peak voltages, mode changes and the trims.
   margin, the ctrl's benches and flow, the mode benches, and the three planted faults, all caught. The tt
   column is that run's tt value, the worst column the worst value of each row and the corner that gave
   it, the margin that worst value's distance from the limit. Verdict **SIGNOFF PASS** (every binding row
-  met; the reported and stretch rows that miss are on `signoff/pending`); the rows 1285 s, the faults
-  252 s.
+  met; the reported and stretch rows that miss are on `signoff/pending`); the rows 1230 s, the faults
+  216 s.
 
 | row | limit | tt | worst (corner) | margin | status |
 |---|---|---|---|---|---|
@@ -66,7 +65,7 @@ gain, start-up, power by block, peak voltages, mode changes and the trims.
 | overlap (model) | >= 20 % | 24.5 % | 22.8 % (ss_cold) | 2.8 points | met |
 | power | <= 18 mW | 11.80 mW | (tt only) | 34 % | met |
 | phase_noise (model estimate from .noise, 1 MHz) | <= -108 dBc/Hz | -119.6 dBc/Hz | -117.9 dBc/Hz (ss_hot_rclow; code 0, VTUNE 0.30 V) | 9.9 dB | met |
-| model_freq (model against transistors, code 4, 0.9 V) | <= 1.5 % | 0.079 % | 0.129 % (ff_cold) | 1.37 points | met |
+| model_freq (model against transistors, code 4, 0.9 V) | <= 1.5 % | 0.079 % | 0.128 % (ff_cold) | 1.37 points | met |
 | coil_l: L error, 2.2 to 2.8 GHz | <= 3 % | 1.02 % | (tt only) | | met |
 | coil_q: Q error, 2.2 to 2.8 GHz | <= 10 % | 0.25 % | (tt only) | | met |
 | coil_rezd: least Re(Zd) | >= 0.001 Ohm | 0.400 Ohm | (tt only) | | met |
@@ -81,11 +80,11 @@ ss_hot_rclow (-117.9); pn_goal_typ (<= -122 at tt) missed, -119.6; fom_goal (<= 
 -178.1 (the row's -119.6 dBc/Hz at 2.885 GHz with 11.8 mW); all three after three recorded attempts
 (docs/design-notes.md, model item 10), on `signoff/pending`. The injection check at tt (review M2, at the
 worst point, code 0, VTUNE 0.55 V): the AM-PM conversion from a 20 MHz current at the common source
-7.54 MHz/mA against the model's 8.69 (-1.2 dB; 7.44 at 40 MHz), the white conversion from a tone
+7.53 MHz/mA against the model's 8.70 (-1.2 dB; 7.44 at 40 MHz), the white conversion from a tone
 30.5 MHz off the carrier +0.5 dB from the model's (+0.4 dB at 50.5 MHz): rows inject_ampm and
 inject_white (within 2 dB) met. The supply's fast path (review M4, supply bench at every corner, codes 0
-and 4, VTUNE 0.9 V): |df/dVDD| at 1 MHz 66.8 to 142.3 MHz/V at code 0 and 47.3 to 82.0 at code 4 (tt:
-134.9 and 82.0; the static pushing 29.6 at code 4), with the varactors' n-well held by its own RC; the
+and 4, VTUNE 0.9 V): |df/dVDD| at 1 MHz 67.4 to 142.3 MHz/V at code 0 and 47.1 to 81.9 at code 4 (tt:
+135.0 and 81.9; the static pushing 29.6 at code 4), with the varactors' n-well held by its own RC; the
 rows supply_pushing_1m_c0 and _c4 (<= 60 MHz/V) missed but code 4 at ss_cold and ff_cold (pending). The
 model states the supply noise density at 1 MHz that keeps the supply's term 6 dB under the rest of its
 estimate at every grid point: 3.46 nV/rtHz at tt, 2.17 at ss_cold (the least); the AC tuning gain is in
@@ -120,7 +119,7 @@ the coil's centre tap, IREF, VTUNE and the static pins from 0 V in 1 us with EN 
 after the ramp, the wait of the pin table; EN to 90% of the DC-point start's amplitude takes 17.2
 (ff_cold) to 29.7 ns (ss_hot), 23.5 ns at tt, within 0.6 ns of the startup row's figure at each corner,
 against 150 ns. Mode changes (L7, L8): a band step 3 -> 4 -> 3 and a settled 4 -> 3 while oscillating at ss_hot
-leave a least tank peak of 0.234 V (row bandstep_alive, >= 0.2 V) and resettle within 108 ns (stretch,
+leave a least tank peak of 0.233 V (row bandstep_alive, >= 0.2 V) and resettle within 108 ns (stretch,
 <= 150 ns); EN off and on again restarts in 17.3 (ff_cold) to 32.3 ns (ss_hot), 25.2 ns at tt (row
 encycle_restart, <= 150 ns, now at every corner); with EN low the IP draws 0.49 mA (tt; stretch, shown
 against 0.5 mA). ctrl: `rtl/ctrl.sv` passes all 128 vectors, the transistor ctrl matches it on all 128 in

@@ -54,4 +54,4 @@ next issue (modes and integration) and are open.
 | M6 | (next issue) a power-down under 5 uA | encycle bench | open: with EN low the IP draws 0.49 mA at tt (signoff run, encycle_en_low_current) |
 | M7 | (next issue) the coil lead's resistance carried and its limit stated | gm bench with a lead sweep | open: the benches carry the 80 fF of route without resistance |
 | Issue 22 | EN waits 100 us after VDD and IREF (pin table) while the reference's filter, VBV and VMID settle | startup bench's power-up case, every corner, binding row startup_powerup | CI run of commit dba3d99: 17.2 to 29.7 ns against 150 |
-| Issue 25 | each res_high_po head's licon 0.08 inside the poly's end and 0.175 inside npc (layout/draw.py res_hpo; the top head mirrors the bottom) | tests/test_layout.py (licon.8, licon.15 on the segment alone); `signoff run signoff/core.toml` (Magic, sky130A_mr.drc, netgen) | the kit's sky130A.lydrc (FEOL rules on, top cell core) on this commit's build/gds/core.gds: no licon.15 or licon.8 item; signoff run signoff/core.toml: PASS |
+| Issue 25 | each res_high_po head's licon 0.08 inside the poly's end and 0.175 inside npc (layout/draw.py res_hpo; the top head mirrors the bottom) | tests/test_layout.py (licon.8, licon.15 on the segment alone); `signoff run signoff/core.toml` (Magic, sky130A_mr.drc, netgen) | the kit's sky130A.lydrc (FEOL rules on, top cell core) on build/gds/core.gds of commit 749f879: no licon.15 or licon.8 item; CI run of commit 749f879: both sign-off runs SIGNOFF PASS |
